@@ -1,0 +1,67 @@
+* Lintrel bench replica: design review R5 (replica headroom), DC sweep of VREF 0.9 to 1.3 V
+* Instantiates lintrel_replica and lintrel_gain (OUTSF held at its 0.9 V rest level by a
+* source) and sweeps the VREF source (vvref in sensor.inc). Prints:
+*   vfb2_min_v       least VFB2 over the sweep, V (review: >= 0.3 V at every corner)
+*   vds_sink_min_mv  least Vds of the replica's current sink (the 10-unit nfet stack from
+*                    VFB2 to VSS) over the sweep, mV
+*   vds_sink_top_min_mv  least Vds of the stack's top unit, mV (it saturates at a few UT)
+*   rfb2_min_mohm, rfb2_max_mohm  range of Mfb2's small-signal resistance 1/gds at its
+*                    operating point (VDS ~ 0) over the sweep, MOhm (budget 4 to 6.5)
+*   irep_vref_na     current the replica draws from VREF at VREF = 1.1 V, nA (<= 50)
+* Run by hand from benches/: ngspice -b replica.sp
+* No .temp line: ngspice runs at 27 C unless the sign-off header sets the corner's temperature.
+.param vdd=1.8 q=0 leak=0
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include sensor.inc
+.include ../netlists/lintrel_replica.sp
+.include ../netlists/lintrel_gain.sp
+.options reltol=1e-4
+
+* the blocks under test; the replica's VREF pin through a 0 V meter
+vmrep vref vref_rep 0
+xrep vref_rep vfb2 irep en vdd 0 lintrel_replica
+xg outsf out2 vref vfb2 ibgain en vdd 0 lintrel_gain
+vsf outsf 0 0.9
+cout2 out2 0 15f
+
+* stand-ins for the blocks this bench leaves out: give their pins a DC path so no
+* node of sensor.inc floats (bias pins would sit near VDD + 100 V, IN and HIT have none)
+rpin_ibcsa ibcsa 0 1meg
+rpin_iff iff 0 1meg
+rpin_ibsf ibsf 0 1meg
+rpin_ibdisc ibdisc 0 1meg
+rpin_in in 0 1g
+rpin_hit hit 0 1g
+
+.save v(vref) v(vfb2) v(xrep.s1) i(vmrep) @m.xg.xmfb2.msky130_fd_pr__pfet_01v8_lvt[gds]
+
+.control
+dc vvref 0.9 1.3 0.01
+* figures from whole-vector functions (no meas that could keep a stale value);
+* each starts from a failing sentinel and is set only if the sweep produced its vector
+let vfb2_min_v = -1
+let vds_sink_min_mv = -1
+let vds_sink_top_min_mv = -1
+let rfb2_min_mohm = -1
+let rfb2_max_mohm = 1e9
+let irep_vref_na = 1e9
+if length(v(vfb2)) = 41
+  let vfb2_min_v = vecmin(v(vfb2))
+  let vds_sink_min_mv = 1e3*vecmin(v(vfb2))
+  let vds_sink_top_min_mv = 1e3*vecmin(v(vfb2)-v(xrep.s1))
+  let rfb2 = 1e-6/@m.xg.xmfb2.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let rfb2_min_mohm = vecmin(rfb2)
+  let rfb2_max_mohm = vecmax(rfb2)
+  * sweep point 20 is vvref = 1.10 V
+  let irep_vref_na = 1e9*i(vmrep)[20]
+  let vref_at = v(vref)[20]
+  echo "vref_at_irep_v = $&vref_at"
+end
+echo "vfb2_min_v = $&vfb2_min_v"
+echo "vds_sink_min_mv = $&vds_sink_min_mv"
+echo "vds_sink_top_min_mv = $&vds_sink_top_min_mv"
+echo "rfb2_min_mohm = $&rfb2_min_mohm"
+echo "rfb2_max_mohm = $&rfb2_max_mohm"
+echo "irep_vref_na = $&irep_vref_na"
+.endc
+.end

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""The user's simulation commands of Lintrel: make sim, make corners, make mc.
+
+Each checks its arguments, then runs the benches through `signoff sim` (which
+loads the kit's corner and seeds mismatch samples), prints the figures, and for
+`sim` plots OUT1, OUT2 and HIT of the pulse bench.
+
+    make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n
+    make corners Q=2fC LEAK=20n
+    make mc
+
+CORNER is a process (tt, ss, ff) or a corner of the locked limits file
+(tt, ss_cold, ss_hot, ff_cold). A process runs at the supply and R/C of its
+locked corner (tt: tt; ss: ss_hot, 1.62 V, high R and C; ff: ff_cold, 1.98 V,
+low R and C) and at TEMP, 27 C unless given. A corner name runs at its own
+temperature unless TEMP is given. Q is a charge with its unit (4fC, 0.5fC,
+1.5pC is refused as out of range); LEAK a current with its unit (20n, 20nA,
+500p). A malformed or out-of-range value is refused with a one-line error.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/lintrel.toml"
+LIMITS = ROOT / "signoff/lintrel.limits.toml"
+PROCESS_CORNER = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
+Q_RANGE_FC = (0.0, 100.0)        # the specification's range is 1 to 30 fC
+LEAK_RANGE_NA = (0.0, 100.0)     # the specification's range is 0 to 20 nA
+TEMP_RANGE_C = (-40.0, 125.0)    # the kit's model range; the specification's is -20 to 70 C
+
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_CHARGE_UNITS = {"fc": 1e-15, "pc": 1e-12, "ac": 1e-18}
+_CURRENT_UNITS = {"pa": 1e-12, "p": 1e-12, "na": 1e-9, "n": 1e-9, "ua": 1e-6, "u": 1e-6}
+
+
+class ArgError(ValueError):
+    """A user argument that is malformed or out of range."""
+
+
+def parse_charge(text: str) -> float:
+    """'4fC' -> 4e-15 (coulomb). The unit is required: fC, pC or aC."""
+    m = re.fullmatch(_NUM + r"\s*([a-zA-Z]+)", text.strip())
+    if not m or m.group(2).lower() not in _CHARGE_UNITS:
+        raise ArgError(f"Q={text!r}: give a charge with its unit, such as Q=4fC")
+    value = float(m.group(1)) * _CHARGE_UNITS[m.group(2).lower()]
+    lo, hi = Q_RANGE_FC
+    if not lo * 1e-15 <= value <= hi * 1e-15:
+        raise ArgError(f"Q={text}: out of range, {lo:g} to {hi:g} fC")
+    return value
+
+
+def parse_current(text: str) -> float:
+    """'20n' or '20nA' -> 2e-8 (ampere). The unit is required: p, n, u (with or without A)."""
+    m = re.fullmatch(_NUM + r"\s*([a-zA-Z]+)", text.strip())
+    if not m or m.group(2).lower() not in _CURRENT_UNITS:
+        raise ArgError(f"LEAK={text!r}: give a current with its unit, such as LEAK=20n")
+    value = float(m.group(1)) * _CURRENT_UNITS[m.group(2).lower()]
+    lo, hi = LEAK_RANGE_NA
+    if not lo * 1e-9 <= value <= hi * 1e-9:
+        raise ArgError(f"LEAK={text}: out of range, {lo:g} to {hi:g} nA")
+    return value
+
+
+def parse_temp(text: str | None) -> float | None:
+    """'27' or '-20' (C) -> float; empty -> None (the corner's own)."""
+    if text is None or text.strip() == "":
+        return None
+    t = text.strip()
+    if t.upper().endswith("C"):
+        t = t[:-1]
+    if not re.fullmatch(_NUM, t):
+        raise ArgError(f"TEMP={text!r}: give a temperature in C, such as TEMP=27")
+    value = float(t)
+    lo, hi = TEMP_RANGE_C
+    if not lo <= value <= hi:
+        raise ArgError(f"TEMP={text}: out of range, {lo:g} to {hi:g} C")
+    return value
+
+
+def locked_corners(limits: Path = LIMITS) -> dict[str, dict]:
+    """The corners of the locked limits file, by name."""
+    try:
+        data = tomllib.loads(limits.read_text())
+    except FileNotFoundError:
+        raise ArgError(f"{limits} is missing (copy it from the lock)") from None
+    return {c["name"]: c for c in data.get("corner", [])}
+
+
+def resolve_corner(name: str, temp: float | None, corners: dict[str, dict]) -> tuple[str, float | None]:
+    """CORNER and TEMP -> (locked corner to run, temperature to force or None)."""
+    n = name.strip()
+    if n in corners:
+        return n, temp
+    if n in PROCESS_CORNER and PROCESS_CORNER[n] in corners:
+        return PROCESS_CORNER[n], 27.0 if temp is None else temp
+    choices = ", ".join(sorted(set(PROCESS_CORNER) | set(corners)))
+    raise ArgError(f"CORNER={name!r}: not a process or corner; choose one of {choices}")
+
+
+def signoff_sim(benches: list[str], out: str, corners: list[str], at: dict[str, float],
+                samples: int | None = None) -> int:
+    cmd = ["signoff", "sim", CONFIG, *benches, "--out", out, "--corner", ",".join(corners)]
+    for k, v in at.items():
+        cmd += ["--at", f"{k}={v:g}"]
+    if samples is not None:
+        cmd += ["--samples", str(samples)]
+    print("+ " + " ".join(cmd), flush=True)
+    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    # signoff sim also judges the rows against these conditions, which need not
+    # be the rows' own: print the benches' figures and the closing line only
+    lines = proc.stdout.splitlines()
+    for line in lines:
+        if not line.startswith("row ") and not line.startswith("Not a sign-off"):
+            print(line)
+    if lines:
+        print(lines[-1])
+    if proc.returncode != 0:
+        print(proc.stderr, file=sys.stderr, end="")
+    return proc.returncode
+
+
+def plot_pulse(out: Path, png: Path, title: str) -> None:
+    """OUT1, OUT2 and HIT of the pulse bench's run, from its pulse_wave.txt."""
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    waves = sorted(out.glob("**/pulse_wave.txt"))
+    if not waves:
+        raise SystemExit(f"sim: no pulse_wave.txt under {out}: the pulse bench wrote no waveform")
+    d = np.loadtxt(waves[0])
+    t = d[:, 0] * 1e6
+    fig, ax = plt.subplots(3, 1, sharex=True, figsize=(6, 5))
+    for a, col, lab in zip(ax, (1, 5, 7), ("OUT1 (V)", "OUT2 (V)", "HIT (V)")):
+        a.plot(t, d[:, col], lw=1)
+        a.set_ylabel(lab)
+        a.grid(alpha=0.3)
+    ax[-1].set_xlabel("time (us)")
+    ax[-1].set_xlim(0.9, 1.6)
+    ax[0].set_title(title, fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=90)
+    print(f"sim: plot written to {png}")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="Lintrel's user simulations")
+    ap.add_argument("what", choices=["sim", "corners", "mc"])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--temp", default="")
+    ap.add_argument("--q", default="4fC")
+    ap.add_argument("--leak", default="0n")
+    ap.add_argument("--check", action="store_true", help="check the arguments only")
+    a = ap.parse_args(argv)
+    try:
+        corners = locked_corners()
+        temp = parse_temp(a.temp)
+        q = parse_charge(a.q)
+        leak = parse_current(a.leak)
+        corner, temp = resolve_corner(a.corner, temp, corners)
+    except ArgError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    if a.check:
+        print(f"corner={corner} temp={temp} q={q:g} leak={leak:g}")
+        return 0
+    if a.what == "sim":
+        at = {"q": q, "leak": leak}
+        if temp is not None:
+            at["temp"] = temp
+        rc = signoff_sim(["pulse"], "build/sim", [corner], at)
+        if rc != 0:
+            return rc
+        t = f"pulse, {corner}" + (f", {temp:g} C" if temp is not None else "") + \
+            f", Q = {q * 1e15:g} fC, leak = {leak * 1e9:g} nA (schematic)"
+        plot_pulse(ROOT / "build/sim", ROOT / "build/sim/pulse.png", t)
+        return 0
+    if a.what == "corners":
+        return signoff_sim(["pulse"], "build/corners", sorted(corners), {"q": q, "leak": leak})
+    return signoff_sim(["offset", "recovery"], "build/mc", ["tt"], {}, samples=None)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
