@@ -43,28 +43,30 @@ class ArgError(ValueError):
     """A user argument that is malformed or out of range."""
 
 
+def _parse_with_unit(text: str, units: dict[str, float], lo: float, hi: float,
+                     what: str, example: str, range_text: str) -> float:
+    """A number with a unit from `units` (case-insensitive), inside [lo, hi]."""
+    m = re.fullmatch(_NUM + r"\s*([a-zA-Z]+)", text.strip())
+    if not m or m.group(2).lower() not in units:
+        raise ArgError(f"{what}={text!r}: give a {example}")
+    value = float(m.group(1)) * units[m.group(2).lower()]
+    if not lo <= value <= hi:
+        raise ArgError(f"{what}={text}: out of range, {range_text}")
+    return value
+
+
 def parse_charge(text: str) -> float:
     """'4fC' -> 4e-15 (coulomb). The unit is required: fC, pC or aC."""
-    m = re.fullmatch(_NUM + r"\s*([a-zA-Z]+)", text.strip())
-    if not m or m.group(2).lower() not in _CHARGE_UNITS:
-        raise ArgError(f"Q={text!r}: give a charge with its unit, such as Q=4fC")
-    value = float(m.group(1)) * _CHARGE_UNITS[m.group(2).lower()]
     lo, hi = Q_RANGE_FC
-    if not lo * 1e-15 <= value <= hi * 1e-15:
-        raise ArgError(f"Q={text}: out of range, {lo:g} to {hi:g} fC")
-    return value
+    return _parse_with_unit(text, _CHARGE_UNITS, lo * 1e-15, hi * 1e-15, "Q",
+                            "charge with its unit, such as Q=4fC", f"{lo:g} to {hi:g} fC")
 
 
 def parse_current(text: str) -> float:
     """'20n' or '20nA' -> 2e-8 (ampere). The unit is required: p, n, u (with or without A)."""
-    m = re.fullmatch(_NUM + r"\s*([a-zA-Z]+)", text.strip())
-    if not m or m.group(2).lower() not in _CURRENT_UNITS:
-        raise ArgError(f"LEAK={text!r}: give a current with its unit, such as LEAK=20n")
-    value = float(m.group(1)) * _CURRENT_UNITS[m.group(2).lower()]
     lo, hi = LEAK_RANGE_NA
-    if not lo * 1e-9 <= value <= hi * 1e-9:
-        raise ArgError(f"LEAK={text}: out of range, {lo:g} to {hi:g} nA")
-    return value
+    return _parse_with_unit(text, _CURRENT_UNITS, lo * 1e-9, hi * 1e-9, "LEAK",
+                            "current with its unit, such as LEAK=20n", f"{lo:g} to {hi:g} nA")
 
 
 def parse_temp(text: str | None) -> float | None:
