@@ -3,7 +3,7 @@
 #   make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n   one pulse, its figures and a plot of OUT1, OUT2, HIT
 #   make corners Q=2fC LEAK=20n                the pulse at every corner of the locked limits file
 #   make mc                                    mismatch samples: threshold and recovery
-#   make test                                  pytest, then signoff run, then the pending list
+#   make test                                  pytest, make corners Q=2fC LEAK=20n, signoff run, the pending list
 #   make gmid                                  rebuild the gm/ID tables from the kit
 #   make layout | pex | model | datasheet      not built yet (see signoff/pending)
 
@@ -43,6 +43,7 @@ gmid: venv
 
 test: venv
 	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory corners Q=2fC LEAK=20n
 	@mkdir -p build
 	@set -o pipefail; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lintrel.toml 2>&1 \
 	  | tee build/signoff.log; rc=$$?; \

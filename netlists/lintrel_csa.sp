@@ -1,6 +1,6 @@
 * lintrel_csa: charge-sensitive preamplifier with Krummenacher feedback (Lintrel channel, block 1)
 *
-* Job: integrates the sensor charge on Cf1 = 21 fF; OUT1 rises by Q/Cf1 = 48 mV/fC for
+* Job: integrates the sensor charge on Cf1 = 22 fF; OUT1 rises by Q/Cf1 = 45 mV/fC for
 * electrons (current drawn out of IN). Folded cascode with NMOS input; a degenerated
 * pfet_01v8_lvt Krummenacher pair returns OUT1 to VKRUM with tf = Cf1/Gf for small
 * signals, at the constant current IFF/10 - Ileak for large ones, and supplies the
@@ -8,7 +8,7 @@
 *
 * Ports (in order):
 *   IN     in/out  sensor node, rests at VGS of the input device (0.62 V tt)
-*   OUT1   out     0.35 V rest (VKRUM + offset), +48 mV/fC, swing to 1.2 V and more at tt
+*   OUT1   out     0.35 V rest (VKRUM + offset), +45 mV/fC, swing to 1.2 V and more at tt
 *   VKRUM  in      0.35 V reference of the Krummenacher pair (gates only, no DC current)
 *   IBCSA  in      1.0 uA bias current flowing into the pin (NMOS diode, mirrored)
 *   IFF    in      0.6 uA flowing into the pin, divided 10:1 on chip to the 60 nA tail
@@ -17,7 +17,7 @@
 *
 * The block figures below were taken in the block's own decks before the changes of
 * docs/design-notes.md, notes 7 to 10 and 16 (the pb filter, no NMOS cascode under OUT1, a wider
-* Krummenacher mirror, Cf1 = 21 fF); they are kept as the block's history. The channel's figures with
+* Krummenacher mirror, Cf1 = 22 fF); they are kept as the block's history. The channel's figures with
 * this netlist are those of the README's table (signoff run, schematic).
 * Currents (tt, schematic): input 10.2 uA, folded branch 1.37 uA, bias branches 1.0 uA,
 *   Krummenacher 0.12 uA; VDD current 12.7 uA at tt (plus the 1.62 uA of the IBCSA and IFF pins).
@@ -47,6 +47,12 @@
 *   (middle of the degeneration), km_d (Krummenacher mirror diode), enb (EN inverted).
 * Sizes cite tools/gmid/<device>.csv rows as [gmid device L gm/ID]; "sim" where the row
 *   is off the table's grid and the figure is the simulated operating point at tt.
+*
+* Sizing: each amplifying or mirror device cites the gm/ID table row its size came from
+* ([gmid DEVICE L=.. gm/ID=..], tools/gmid/*.csv), once for a group of identical units
+* in the group's comment. EN switches, inverters and pull devices are minimum-size
+* switches (W 0.42 um), and triode resistors and MOS capacitors are sized by their
+* squares and area; none of those come from the gm/ID tables.
 *
 .subckt lintrel_csa IN OUT1 VKRUM IBCSA IFF EN VDD VSS
 *
@@ -98,7 +104,8 @@ xm_pbr2 pbf VDD pbm VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=
 * filter resistor, two W=0.5 L=20 units in series (the longest bin that models well at ss,
 * note 4), triode, no DC current through them: 80 squares at Vov ~0.5 V
 xm_pbc VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* filter capacitor, inverted pfet (VSG ~0.7 V > |Vt|), about 850 fF of gate (8.5 fF/um^2)
+* filter capacitor, inverted pfet (VSG ~0.7 V > |Vt|), about 850 fF of gate (8.5 fF/um^2);
+* sized by area, not from the gm/ID tables
 xm_pbf_off pbf EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * EN low: pbf to VDD
 *
@@ -154,11 +161,11 @@ xm_cpc VDD casc_p VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 * casc_p filter capacitor, inverted pfet, about 850 fF: with the diode's 1/gm it keeps the
 * branch's noise out of the cascode's gate above about 0.2 MHz
 *
-* ---- feedback capacitor Cf1 = 21 fF: top plate on IN (see header) ----
-* 2 fF/um^2 x (3.09 + 0.15)^2 um^2 = 21.0 fF at the nominal cap corner. The plan's 20 fF
+* ---- feedback capacitor Cf1 = 22 fF: top plate on IN (see header) ----
+* 2 fF/um^2 x (3.17 + 0.15)^2 um^2 = 22.0 fF at the nominal cap corner. The plan's 20 fF
 * gave 161 mV/fC at ff_cold with 20 nA (low cap corner), over the specification's 160;
-* 21 fF centres the corners' spread (design notes). One unit, alone in this block.
-xcf1 IN OUT1 sky130_fd_pr__cap_mim_m3_1 w=3.09 l=3.09
+* 22 fF centres the corners' spread (design notes). One unit, alone in this block.
+xcf1 IN OUT1 sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
 *
 * ---- IFF 0.6 uA divided 10:1: 10 unit diodes, 1 unit output = 60 nA ----
 * unit nfet W=0.5 L=20: 60 nA, gm/ID 11 (sim, [gmid nfet_01v8 L=8 gm/ID=12] made longer),

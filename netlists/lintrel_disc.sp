@@ -42,6 +42,12 @@
 *   the same pulse shape must reach 11.5 mV below VTH to fire at tt and ss_cold
 *     (9.5 mV ff_cold; ss_hot needs more than 11.5 and fires at 23.5 mV):
 *     the small-overdrive delay sets the effective threshold for fast pulses
+* Sizing: each amplifying or mirror device cites the gm/ID table row its size came from
+* ([gmid DEVICE L=.. gm/ID=..], tools/gmid/*.csv), once for a group of identical units
+* in the group's comment. EN switches, inverters and pull devices are minimum-size
+* switches (W 0.42 um), and triode resistors and MOS capacitors are sized by their
+* squares and area; none of those come from the gm/ID tables.
+*
 .subckt lintrel_disc OUT2 VTH HIT IBDISC EN VDD VSS
 * enable: ENB from a small inverter (static, no current at the rails)
 * ENB inverter pull-up, minimum size (logic)

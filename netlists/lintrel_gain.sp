@@ -5,7 +5,9 @@
 * OUT2 to x. Gain -Cc/Cf2 = -3 (OUT2 falls for a rising OUTSF); OUT2 sits at VREF at DC.
 * The plan's Cc/Cf2 = 4 gave 177 mV/fC at tt, over the specification's 160: the chain's
 * poles are faster than the plan's 0.70 shaping assumed (see docs/design-notes.md), so
-* Cc is three units. The figures below from the block runs were taken with Cc = 4 units.
+* Cc is three units. The figures below from the block runs were taken with Cc = 4 units
+* and the first input pair and top sources (design notes); the channel's figures with this
+* netlist are those of the README's table (signoff run, schematic).
 * Mfb2 (pfet_01v8_lvt, n-well on VREF, gate VFB2 from lintrel_replica) is the DC feedback:
 * Rfb2 = 1/gds at VDS ~ 0, about 5 MOhm, t2 = Rfb2*Cf2 about 100 ns.
 *
@@ -43,6 +45,12 @@
 *   current from VDD (uA)  4.28   4.06     4.16     4.43      op
 *   EN low (tt, enlow.sp): no current from VDD or VREF (2.6 pA), x = OUT2 = VFB2 = VREF.
 *   Power-up (tt, pwrup.sp): OUT2 within 3 mV of its level 2.3 us after EN rises.
+*
+* Sizing: each amplifying or mirror device cites the gm/ID table row its size came from
+* ([gmid DEVICE L=.. gm/ID=..], tools/gmid/*.csv), once for a group of identical units
+* in the group's comment. EN switches, inverters and pull devices are minimum-size
+* switches (W 0.42 um), and triode resistors and MOS capacitors are sized by their
+* squares and area; none of those come from the gm/ID tables.
 *
 .subckt lintrel_gain OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS
 
@@ -99,46 +107,50 @@ xmn_pc pcasc nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 *        [gmid nfet_01v8 L=4 gm/ID=18..20]; not matched, sets a bias level only
 
 * ---- pfet bias diodes ------------------------------------------------------------------------
-xmp_pb pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*        pbias diode, unit of the top sources, 0.35 uA/um [gmid pfet_01v8_lvt L=2 gm/ID=10];
+xmp_pb pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*        pbias diode, unit of the top sources, 0.175 uA/um [gmid pfet_01v8_lvt L=4 gm/ID=10];
 *        common centroid in the middle of the 10 top-source units
 xmp_pc pcasc pcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 *        pcasc diode: narrow and long so it runs at ~0.4 uA/um [gmid pfet_01v8_lvt L=4 gm/ID=6..8]
 *        and its VSG exceeds the cascodes' by ~0.3 V: top sources keep Vds ~0.3 V (Vdsat 0.18)
 
-* ---- input pair: nfet_01v8 w=3 l=0.5, two units a side, 0.70 uA each -------------------------
-* 0.23 uA/um [gmid nfet_01v8 L=0.5 gm/ID=22]: near weak inversion for gm per uA; l=0.5 and
-* 3 um^2 a side keep Cin ~12.6 fF (feedback factor 0.17). common centroid ABBA: p1 m1 m2 p2
-xmi_p1 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* ---- input pair: nfet_01v8 w=6 l=1, two units a side, 0.70 uA each ---------------------------
+* 0.12 uA/um [gmid nfet_01v8 L=1 gm/ID=22]: near weak inversion for gm per uA. 12 um^2 a side
+* for matching: with w=3 l=0.5 (3 um^2) the gain stage's offset was 4.1 mV rms and the
+* threshold sigma 247 e (design notes); the larger Cin lowers the feedback factor to about
+* 0.15. common centroid ABBA: p1 m1 m2 p2
+xmi_p1 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *        + input (VREF), unit A1
-xmi_m1 fold_r x tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmi_m1 fold_r x tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *        - input (x), unit B1; its drain folds on the OUT2 side
-xmi_m2 fold_r x tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmi_m2 fold_r x tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *        - input (x), unit B2
-xmi_p2 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmi_p2 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *        + input (VREF), unit A2
 
-* ---- top sources: pfet_01v8_lvt w=1 l=2 units, 5 a side (1.84 uA: 1.4 pair + 0.44 cascode) ----
-* [gmid pfet_01v8_lvt L=2 gm/ID=10]; matched to xmp_pb; interdigitated L R L R ... with dummies
-xmt_l1 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- top sources: pfet_01v8_lvt w=2 l=4 units, 5 a side (1.84 uA: 1.4 pair + 0.44 cascode) ----
+* [gmid pfet_01v8_lvt L=4 gm/ID=10]: they carry more current than the pair, so their mismatch
+* counts 1.2 times at the input; l=4 at the same W/L quarters it (was w=1 l=2);
+* matched to xmp_pb; interdigitated L R L R ... with dummies
+xmt_l1 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left top source unit 1 of 5
-xmt_l2 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_l2 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left unit 2 of 5
-xmt_l3 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_l3 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left unit 3 of 5
-xmt_l4 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_l4 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left unit 4 of 5
-xmt_l5 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_l5 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left unit 5 of 5
-xmt_r1 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_r1 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        right top source unit 1 of 5
-xmt_r2 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_r2 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        right unit 2 of 5
-xmt_r3 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_r3 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        right unit 3 of 5
-xmt_r4 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_r4 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        right unit 4 of 5
-xmt_r5 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt_r5 fold_r pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        right unit 5 of 5
 
 * ---- pfet cascodes: w=2 l=0.5 at 0.44 uA, 0.22 uA/um [gmid pfet_01v8_lvt L=0.5 gm/ID=14..16] ---

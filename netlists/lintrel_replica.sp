@@ -31,6 +31,12 @@
 *   rfb2_max_mohm           5.23    5.06     5.58     4.95
 *   irep_vref_na            7.60    7.43     7.61     7.61      at VREF = 1.1 V
 *
+* Sizing: each amplifying or mirror device cites the gm/ID table row its size came from
+* ([gmid DEVICE L=.. gm/ID=..], tools/gmid/*.csv), once for a group of identical units
+* in the group's comment. EN switches, inverters and pull devices are minimum-size
+* switches (W 0.42 um), and triode resistors and MOS capacitors are sized by their
+* squares and area; none of those come from the gm/ID tables.
+*
 .subckt lintrel_replica VREF VFB2 IREP EN VDD VSS
 
 * ---- enable --------------------------------------------------------------------------------

@@ -26,6 +26,12 @@
 *   rise 10-90% of OUTSF for a 0.25 V, 1 ns step on OUT1 (slew 2.8 uA into
 *   85 fF; /work/runs/disc/sf_tran.sp): tt 9.6 ns, ss_hot 10.3 ns,
 *   ss_cold 10.0 ns; fall 3.7 ns (tt).
+* Sizing: each amplifying or mirror device cites the gm/ID table row its size came from
+* ([gmid DEVICE L=.. gm/ID=..], tools/gmid/*.csv), once for a group of identical units
+* in the group's comment. EN switches, inverters and pull devices are minimum-size
+* switches (W 0.42 um), and triode resistors and MOS capacitors are sized by their
+* squares and area; none of those come from the gm/ID tables.
+*
 .subckt lintrel_sf OUT1 OUTSF IBSF EN VDD VSS
 * enable: ENB from a small inverter (static, no current at the rails)
 * ENB inverter pull-up, minimum size (logic)

@@ -37,43 +37,43 @@ conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 39.494 | ns | ss_hot leak=0 q=4e-15 | 32.451 | 39.494 | met on the schematic |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 150.73 | mV/fC | ff_cold leak=0 q=2e-15 | 116.36 | 150.73 | met on the schematic |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 247.07 | e | tt, sigma of 100 samples | 247.07 | 247.07 | met on the schematic |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.88 | mV | ss_hot leak=2e-08 q=3e-14 | 0.047 | 0.88 | met on the schematic |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_cold leak=2e-08 q=3e-14 | 0 | 0.001 | met on the schematic |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 12 | 0 | 0.001 | met on the schematic |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 43.015 | ns | ss_hot leak=0 q=4e-15 | 34.229 | 43.015 | met on the schematic |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 148.83 | mV/fC | ff_cold leak=0 q=2e-15 | 113.25 | 148.83 | met on the schematic |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 152.7 | e | tt, sigma of 100 samples | 152.7 | 152.7 | met on the schematic |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.736 | mV | ss_hot leak=2e-08 q=3e-14 | 0.032 | 0.736 | met on the schematic |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met on the schematic |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 21 | 0 | 0.001 | met on the schematic |
 | Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 210.54 | e rms | ss_hot leak=0 | 171.97 | 210.54 | met on the schematic |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 189.89 | e rms | tt leak=0 | 189.89 | 189.89 | missed on the schematic (stretch) |
-| Channel power at typical | at most 55 | 45.77 | uW | tt | 45.77 | 45.77 | met on the schematic |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 207.35 | e rms | ss_hot leak=0 | 164.79 | 207.35 | met on the schematic |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 185.05 | e rms | tt leak=0 | 185.05 | 185.05 | missed on the schematic (stretch) |
+| Channel power at typical | at most 55 | 45.829 | uW | tt | 45.829 | 45.829 | met on the schematic |
 | Model peak at 4 fC against the extracted transistors | at most 10 |  | % |  |  |  | not measured |
 | The whole chain at tt: 1, 2, 4 and 30 fC each fire HIT (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met on the schematic |
-| The whole chain at tt: charge gain at 2 fC inside the specification's 80 to 160 mV/fC | at least 80, at most 160 | 133.62 | mV/fC | tt leak=0 q=2e-15 | 133.62 | 133.62 | met on the schematic |
-| The whole chain at tt: rise to 90% at 4 fC inside the specification's 60 ns | at most 60 | 35.387 | ns | tt leak=0 q=4e-15 | 35.387 | 35.387 | met on the schematic |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.175 | mV | tt leak=2e-08 q=3e-14 | 0.175 | 0.175 | met on the schematic |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 154.73 | mV/fC | ff_cold leak=2e-08 q=2e-15 | 118.25 | 154.73 | met on the schematic |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.65891 | nA | ss_hot | 0.11906 | 0.65891 | met on the schematic (stretch) |
+| The whole chain at tt: charge gain at 2 fC inside the specification's 80 to 160 mV/fC | at least 80, at most 160 | 130.8 | mV/fC | tt leak=0 q=2e-15 | 130.8 | 130.8 | met on the schematic |
+| The whole chain at tt: rise to 90% at 4 fC inside the specification's 60 ns | at most 60 | 38.004 | ns | tt leak=0 q=4e-15 | 38.004 | 38.004 | met on the schematic |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.143 | mV | tt leak=2e-08 q=3e-14 | 0.143 | 0.143 | met on the schematic |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 152.67 | mV/fC | ff_cold leak=2e-08 q=2e-15 | 115.1 | 152.67 | met on the schematic |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.63285 | nA | ss_hot | 0.11905 | 0.63285 | met on the schematic (stretch) |
 | EN low: HIT held low | at most 10 | 0.001067 | mV | ss_hot | 5.7071e-06 | 0.001067 | met on the schematic (stretch) |
 | R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 112.93 | nS | ss_hot | 112.93 | 136.43 | missed on the schematic (stretch) |
 | R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 58.604 | nA | ss_cold | 58.604 | 63.271 | met on the schematic (stretch) |
 | R1: current into IN rises with OUT1 (1 = negative feedback) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic (stretch) |
-| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 110.2 | mV | ss_hot leak=0 | 110.2 | 119.6 | met on the schematic (stretch) |
+| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 111.9 | mV | ss_cold leak=2e-08 | 111.9 | 122.7 | met on the schematic (stretch) |
 | R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 549.22 | mV | ss_cold leak=2e-08 | 549.22 | 1185.8 | met on the schematic (stretch) |
 | R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.9528 |  | tt | 0.9528 | 0.95638 | met on the schematic (stretch) |
 | R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 281.27 | mV | ss_cold | 281.27 | 799.75 | met on the schematic (stretch) |
-| R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.1778 | MOhm | tt vdd=1.98 | 5.1778 | 5.2183 | met on the schematic (stretch) |
-| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.3688 | % | tt vdd=1.98 | 1.7834 | 2.3688 | met on the schematic (stretch) |
+| R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.1727 | MOhm | tt vdd=1.98 | 5.1727 | 5.2117 | met on the schematic (stretch) |
+| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.3676 | % | tt vdd=1.98 | 1.783 | 2.3676 | met on the schematic (stretch) |
 | R4: how far the bench's pin shunts move the Krummenacher tail, 1.62 to 1.98 V | at most 5 | 2.1006 | % | tt vdd=1.98 | 1.5286 | 2.1006 | met on the schematic (stretch) |
 | R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.38203 | 0.56851 | met on the schematic (stretch) |
-| R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.8902 | MOhm | ff_cold | 4.8902 | 5.4184 | met on the schematic (stretch) |
-| R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.5827 | MOhm | ss_hot | 4.948 | 5.5827 | met on the schematic (stretch) |
-| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.047 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0449 | 0.047 | met on the schematic (stretch) |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 102.72 | ns | ff_cold | 102.72 | 194.4 | missed on the schematic (stretch) |
-| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 133.87 | ns | ss_hot | 87.811 | 133.87 | met on the schematic (stretch) |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 97.05 | mV/fC | ss_hot | 97.05 | 133.8 | met on the schematic (stretch) |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 11.002 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.185 | 11.002 | missed on the schematic (stretch) |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 210.54 | e rms | ss_hot leak=0 | 171.97 | 210.54 | missed on the schematic (stretch) |
+| R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.8863 | MOhm | ff_cold | 4.8863 | 5.4155 | met on the schematic (stretch) |
+| R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.5677 | MOhm | ss_hot | 4.9383 | 5.5677 | met on the schematic (stretch) |
+| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.032 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0301 | 0.032 | met on the schematic (stretch) |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 110.36 | ns | ff_cold | 110.36 | 204.98 | missed on the schematic (stretch) |
+| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 135.24 | ns | ss_hot | 89.939 | 135.24 | missed on the schematic (stretch) |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 91.29 | mV/fC | ss_hot | 91.29 | 123.1 | met on the schematic (stretch) |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 9.008 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.161 | 9.008 | missed on the schematic (stretch) |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 207.35 | e rms | ss_hot leak=0 | 164.79 | 207.35 | missed on the schematic (stretch) |
 | R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met on the schematic (stretch) |
 | Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF from HIT to IN (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 1 | 1 | met on the schematic (stretch) |
 
@@ -90,7 +90,7 @@ does not carry: it judges every row below. Its last line is the verdict, and onl
 `signoff/pending`.
 
     make sim      # one 4 fC pulse at tt: the figures and build/sim/pulse.png (OUT1, OUT2, HIT)
-    make test     # pytest, then signoff run signoff/lintrel.toml, then the pending list
+    make test     # pytest, make corners, signoff run signoff/lintrel.toml, the pending list
 
 `make test` is what CI runs (`.ci/run` installs what it uses first). The first make
 builds a Python virtual environment in `.venv` (numpy, scipy, pytest, matplotlib, gdstk).
@@ -102,7 +102,7 @@ builds a Python virtual environment in `.venv` (numpy, scipy, pytest, matplotlib
 | `make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n` | the pulse bench on the channel: rise, gain, hit, and a plot of OUT1, OUT2 and HIT in `build/sim/pulse.png`. CORNER is a process (`tt`, `ss`, `ff`: run at the supply and R/C of its locked corner, `ss_hot` and `ff_cold`, at TEMP, 27 C unless given) or a corner of the locked limits file (`tt`, `ss_cold`, `ss_hot`, `ff_cold`: at its own temperature unless TEMP is given). Q takes a charge with its unit (`4fC`, 0 to 100 fC), LEAK a current with its unit (`20n`, `20nA`, 0 to 100 nA), TEMP -40 to 125 C. A malformed or out-of-range value is refused with a one-line error and a non-zero exit. |
 | `make corners Q=2fC LEAK=20n` | the pulse bench at every locked corner |
 | `make mc` | the mismatch rows at tt with signoff's fixed seeds: threshold (100 samples) and recovery (30 samples) |
-| `make test` | pytest, `signoff run signoff/lintrel.toml`, and `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
+| `make test` | pytest, `make corners Q=2fC LEAK=20n` (the project row gain_2fc_leak's bench by hand), `signoff run signoff/lintrel.toml`, and `signoff/pending`; fails on SIGNOFF FAIL or ERROR |
 | `make gmid` | rebuilds the gm/ID tables `tools/gmid/*.csv` from the kit |
 | `make layout`, `make pex`, `make model`, `make datasheet` | not built yet: each says so, exits non-zero, and stands in `signoff/pending` |
 

@@ -88,37 +88,45 @@ from ideal sources (not committed), "signoff sim" means
     (signoff run, row gain_2fc_leak; 156.6 mV/fC with no leakage). Cause: the low MIM
     corner moves Cf1 alone (Cc/Cf2 is a ratio of identical units), and the corners
     spread the gain from 122 to 161 mV/fC around 139 at tt. Fix: Cf1 = 21 fF in place of
-    the plan's 20 fF: 116 to 155 mV/fC over the corners, 134 at tt (signoff run).
+    the plan's 20 fF (116 to 155 mV/fC), then 22 fF once note 17's larger input pair had
+    raised the gain again (to 159 at ff_cold with 21 fF, signoff sim pulse).
+17. **Threshold sigma 247 e against the 250 e limit, met with no margin** (signoff run,
+    thr_sigma, 100 samples). Cause: the gain stage's offset at OUT2 was 4.1 mV rms against
+    the plan's 2.0 mV (the discriminator's 1.5 mV was inside its budget): an input pair of
+    3 um^2 a side, and top sources that carry 1.3 times the pair's current, so their
+    mismatch counts 1.2 times at the input. Fix: input units w = 6, l = 1 (12 um^2 a side,
+    the same W/L) and top-source units w = 2, l = 4 (with their diode): 2.05 mV rms and
+    146 e (signoff sim offset, tt, 100 samples, with Cf1 = 21 fF); 152.7 e with Cf1 = 22 fF (signoff run).
 
 ## Discriminator (lintrel_disc)
 
-17. **57 ns delay at 100 mV overdrive, 218 ns at 10 mV** (block deck, tt). Cause: a
+18. **57 ns delay at 100 mV overdrive, 218 ns at 10 mV** (block deck, tt). Cause: a
     second stage sized like the load (32 um^2 of gate) on the first stage's output. Fix:
     a W = 0.42, L = 0.5 device: 20 ns and 71 ns.
-18. **Systematic offset of +1.2 mV with the second stage W = 1, L = 0.5** (block deck).
+19. **Systematic offset of +1.2 mV with the second stage W = 1, L = 0.5** (block deck).
     Cause: it tripped with its gate well above the mirror voltage, so the two input
     devices saw different drain voltages. Fix: W = 0.42, L = 0.5: +0.15 mV.
-19. **Hysteresis read 11 mV at first** (block deck). Cause: a 7 mV/us ramp measured the
+20. **Hysteresis read 11 mV at first** (block deck). Cause: a 7 mV/us ramp measured the
     comparator's delay, not its hysteresis. Fix: measured by DC sweeps up and down:
     2.5 mV.
-20. **The discriminator needs a bias pin that the plan's port list does not give it.**
+21. **The discriminator needs a bias pin that the plan's port list does not give it.**
     The plan's block table lists `lintrel_disc OUT2 VTH HIT EN VDD VSS`, while the plan
     also feeds it from the 0.4 uA IBDISC pin that the channel has. Fix: the block's ports
     are `OUT2 VTH HIT IBDISC EN VDD VSS`, wired to the channel's IBDISC.
 
 ## Benches
 
-21. **The offset bench's DC sweep took 7 minutes a sample** (signoff sim offset, tt).
+22. **The offset bench's DC sweep took 7 minutes a sample** (signoff sim offset, tt).
     Cause: each DC point of the whole channel costs about 0.5 s (its nA loops), and the
     first sweep had 700 points. Fix: a coarse sweep (2 mV steps over +-16 mV around
     OUT2's rest level) and a fine one (0.2 mV steps over +-1.5 mV around the trip):
     33 points, about 20 s a sample.
-22. **`.temp 27` in the decks overrode the corners' temperatures** (signoff sim headroom,
+23. **`.temp 27` in the decks overrode the corners' temperatures** (signoff sim headroom,
     ss_cold refused the run). Fix: no deck sets its temperature; ngspice's default is
     27 C for hand runs.
-23. **Comparisons in ngspice `let` lines were read as output redirection** (`>`): the
+24. **Comparisons in ngspice `let` lines were read as output redirection** (`>`): the
     decks use `gt`, `lt`, `ge`, `le`.
-24. **A follower with its bias cut still passed the recovery row** (planted fault
+25. **A follower with its bias cut still passed the recovery row** (planted fault
     sf_bias_cut, signoff sim recovery, tt): the 30 fC hit reached OUT2 through the
     follower's gate capacitance, with half the excursion, and the baseline still
     settled. Cause: the recovery figures were voided only when HIT did not rise. A
