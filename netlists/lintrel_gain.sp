@@ -117,8 +117,8 @@ xmp_pc pcasc pcasc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0
 * ---- input pair: nfet_01v8 w=6 l=1, two units a side, 0.70 uA each ---------------------------
 * 0.12 uA/um [gmid nfet_01v8 L=1 gm/ID=22]: near weak inversion for gm per uA. 12 um^2 a side
 * for matching: with w=3 l=0.5 (3 um^2) the gain stage's offset was 4.1 mV rms and the
-* threshold sigma 247 e (design notes); the larger Cin lowers the feedback factor to about
-* 0.15. common centroid ABBA: p1 m1 m2 p2
+* threshold sigma 247 e (design notes). Four times the gate area raises Cin and so lowers
+* the feedback factor (not measured again; rise 43 ns at ss_hot, signoff run). ABBA: p1 m1 m2 p2
 xmi_p1 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *        + input (VREF), unit A1
 xmi_m1 fold_r x tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -130,7 +130,8 @@ xmi_p2 fold_l VREF tail VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=1
 
 * ---- top sources: pfet_01v8_lvt w=2 l=4 units, 5 a side (1.84 uA: 1.4 pair + 0.44 cascode) ----
 * [gmid pfet_01v8_lvt L=4 gm/ID=10]: they carry more current than the pair, so their mismatch
-* counts 1.2 times at the input; l=4 at the same W/L quarters it (was w=1 l=2);
+* counts about 1.2 times at the input (their gm over the pair's); w=2 l=4, four times the
+* area at the same W/L, halves their mismatch (was w=1 l=2);
 * matched to xmp_pb; interdigitated L R L R ... with dummies
 xmt_l1 fold_l pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *        left top source unit 1 of 5

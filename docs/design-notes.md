@@ -89,12 +89,13 @@ from ideal sources (not committed), "signoff sim" means
     corner moves Cf1 alone (Cc/Cf2 is a ratio of identical units), and the corners
     spread the gain from 122 to 161 mV/fC around 139 at tt. Fix: Cf1 = 21 fF in place of
     the plan's 20 fF (116 to 155 mV/fC), then 22 fF once note 17's larger input pair had
-    raised the gain again (to 159 at ff_cold with 21 fF, signoff sim pulse).
+    raised the gain again (to 159 mV/fC at ff_cold with 20 nA and 21 fF, signoff sim pulse
+    on a scratch copy of the project).
 17. **Threshold sigma 247 e against the 250 e limit, met with no margin** (signoff run,
     thr_sigma, 100 samples). Cause: the gain stage's offset at OUT2 was 4.1 mV rms against
     the plan's 2.0 mV (the discriminator's 1.5 mV was inside its budget): an input pair of
     3 um^2 a side, and top sources that carry 1.3 times the pair's current, so their
-    mismatch counts 1.2 times at the input. Fix: input units w = 6, l = 1 (12 um^2 a side,
+    mismatch counts about 1.2 times at the input (their gm over the pair's, estimated). Fix: input units w = 6, l = 1 (12 um^2 a side,
     the same W/L) and top-source units w = 2, l = 4 (with their diode): 2.05 mV rms and
     146 e (signoff sim offset, tt, 100 samples, with Cf1 = 21 fF); 152.7 e with Cf1 = 22 fF (signoff run).
 
