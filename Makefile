@@ -1,11 +1,4 @@
 # Lintrel: the user's commands (see README.md)
-#
-#   make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n   one pulse, its figures and a plot of OUT1, OUT2, HIT
-#   make corners Q=2fC LEAK=20n                the pulse at every corner of the locked limits file
-#   make mc                                    mismatch samples: threshold and recovery
-#   make test                                  pytest, make corners Q=2fC LEAK=20n, signoff run, the pending list
-#   make gmid                                  rebuild the gm/ID tables from the kit
-#   make layout | pex | model | datasheet      not built yet (see signoff/pending)
 
 CORNER ?= tt
 TEMP   ?=
@@ -16,8 +9,10 @@ SHELL  := bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
 PACKAGES := numpy scipy pytest matplotlib gdstk
+CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+CROSSING_BENCHES := krum sfdc replica stability pulse headroom
 
-.PHONY: all venv sim corners mc test gmid layout pex model datasheet clean
+.PHONY: all venv sim pex corners mc test gmid layout layout-png crossings model datasheet clean
 
 all: test
 
@@ -32,7 +27,10 @@ venv: $(VENV)/.done
 sim: venv
 	$(PY) tools/sim.py sim --corner='$(CORNER)' --temp='$(TEMP)' --q='$(Q)' --leak='$(LEAK)'
 
-corners: venv
+pex: layout
+	$(PY) tools/sim.py pex --corner='$(CORNER)' --temp='$(TEMP)' --q='$(Q)' --leak='$(LEAK)'
+
+corners: layout
 	$(PY) tools/sim.py corners --q='$(Q)' --leak='$(LEAK)'
 
 mc: venv
@@ -41,15 +39,34 @@ mc: venv
 gmid: venv
 	$(PY) tools/gmid.py --out tools/gmid
 
+layout: venv
+	$(PY) layout/draw.py --out build/gds
+
+# rewrites the committed layout pictures in doc/img
+layout-png: venv
+	$(PY) layout/draw.py --out build/gds --png doc/img
+
+crossings: venv
+	@mkdir -p build
+	@set -o pipefail; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim corners/crossings.toml \
+	  $(CROSSING_BENCHES) --out build/crossings 2>&1 | tee build/crossings.log
+
 test: venv
 	$(PY) -m pytest -q tests
 	$(MAKE) --no-print-directory corners Q=2fC LEAK=20n
 	@mkdir -p build
-	@set -o pipefail; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/lintrel.toml 2>&1 \
-	  | tee build/signoff.log; rc=$$?; \
-	  echo "== signoff/pending: what is still open =="; cat signoff/pending; exit $$rc
+	@rc=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config =="; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	  status=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) rc=1 ;; esac; \
+	  [ $$status -eq 0 ] || rc=1; \
+	done; \
+	echo "== signoff/pending: what is still open =="; cat signoff/pending; exit $$rc
 
-layout pex model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; it stands open in signoff/pending" >&2
 	@exit 1
 

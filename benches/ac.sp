@@ -1,19 +1,4 @@
-* ac: the chain's small-signal shaping (review R7)
-*
-* A 1 A AC current drawn out of IN (the signal's polarity), no charge, {leak}.
-* From a logarithmic .ac:
-*   tf_ns         the preamplifier's feedback time constant tf = Cf1/Gf, from the
-*                 -3 dB corner of OUT1 over the input current, ns
-*   rf_mohm       OUT1 over the input current at 1 kHz (1/Gf), MOhm
-*   t2_ns         the gain stage's high-pass, at the lower -3 dB corner of
-*                 OUT2/OUTSF (t2 = Rfb2 Cf2), ns
-*   a1_mv_fc      OUT1's charge gain 1/Cf1, from OUT1/I = 1/(j w Cf1) at 10/(2 pi tf), mV/fC
-*   asf           the follower's mid-band gain OUTSF/OUT1
-*   a2            the gain stage's mid-band gain |OUT2/OUTSF| (Cc/Cf2)
-* From a linear .ac to 400 MHz, the post script benches/ac_peak.py takes the
-* response of OUT2 to a charge impulse (inverse Fourier transform) and prints
-*   expected_mv_fc  its peak over the charge, mV/fC, to set beside pulse's gain
-*   peak_factor     expected_mv_fc / (a1 x asf x a2): the shaping's loss
+* ac: small-signal shaping of the chain
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc

@@ -1,11 +1,4 @@
-* bias: the nA branches with and without the bench's pin shunts (review R4)
-*
-* The channel at rest at {vdd} (rows: 1.62, 1.80 and 1.98 V at tt), once with the
-* bench's 100 MOhm shunts from VDD to each current pin and once without them.
-*   irep_na, irep_noshunt_na    the replica's current, drawn from VREF, nA
-*   rfb2_mohm, rfb2_noshunt_mohm  Mfb2's small-signal resistance 1/gds at its op, MOhm
-*   ktail_na, ktail_noshunt_na  the Krummenacher tail current, nA
-*   rfb2_shunt_pct, ktail_shunt_pct  what the shunts move them by, %
+* bias: nA branches with and without the pin shunts
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc

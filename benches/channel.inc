@@ -1,6 +1,4 @@
-* The Lintrel channel on its bench: the sensor and bias model, the five blocks,
-* the channel that wires them, and its instance. Included by the channel decks.
-* Probe inner nets as xch.out1, xch.outsf, xch.out2, xch.vfb2.
+* Lintrel channel on its bench
 .include sensor.inc
 .include ../netlists/lintrel_csa.sp
 .include ../netlists/lintrel_sf.sp

@@ -1,13 +1,4 @@
-* enable: the channel with EN low (power-down)
-*
-* EN low, the bench's bias currents off (a bias DAC is off with its channel) and
-* its pin shunts removed, so that what VDD still supplies is the channel's own
-* leakage. An operating point that fails (a floating node) voids the run through
-* the post script.
-*   idd_off_na   current from VDD, nA
-*   iref_off_na  current drawn from VREF, nA
-*   hit_off_mv   HIT, mV (held low by a transistor)
-*   and the levels of IN, OUT1, OUTSF, OUT2 and VFB2 (each at a rail or at VREF)
+* enable: the channel powered down
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc

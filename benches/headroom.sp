@@ -1,16 +1,4 @@
-* headroom: saturation margins of every block at rest (review R2, R3)
-*
-* An operating point of the channel with {leak} (rows: 0 and 20 nA, every corner).
-* The deck writes every MOS device's current, VDS and VDSAT (ngspice's show) to
-* headroom_show.txt; the post script benches/headroom_post.py prints, over the
-* devices meant to be saturated (conducting more than 1 nA, triode devices by
-* design left out by name, with their reason in the script):
-*   csa_sat_mv, sf_sat_mv, gain_sat_mv, rep_sat_mv, disc_sat_mv  least |VDS| - VDSAT, mV
-*   min_sat_mv    the least of them (budget >= 50 mV at ss_cold with 20 nA)
-* and this deck prints
-*   krum_tail_vsd_mv   the Krummenacher tail's VSD, mV
-*   outsf_headroom_mv  VDD - OUTSF at rest, mV
-*   out1_v             OUT1 at rest, V (VKRUM plus the leakage shift)
+* headroom: saturation margins at rest
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc

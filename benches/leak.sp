@@ -1,12 +1,4 @@
-* leak: baseline shift at the discriminator input for 0 to 20 nA of leakage
-*
-* Two runs in one deck: with no leakage, and with 20 nA and a 2 fC
-* hit at 1 us. The figure is built on that hit: if HIT does not rise in the
-* 20 nA run, the channel is dead there and shift_mv is not printed.
-*   shift_mv       |OUT2 settled at 20 nA - OUT2 settled at 0|, mV (pre-hit averages)
-*   out1_shift_mv  the same at OUT1 (the Krummenacher's DC answer to the leakage), mV
-*   gain_leak_mv_fc  the 2 fC hit's gain at 20 nA, mV/fC
-* Row: leak_shift.
+* leak: baseline shift for 0 to 20 nA of leakage
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=2f leak=0
 .include channel.inc

@@ -1,11 +1,4 @@
-* method: the oscillation figure under two integration methods (review R10)
-*
-* The recovery record (a {q} hit, 30 fC, at 1 us with {leak}, 20 nA) is run
-* once with the trapezoidal method and once with gear. Each osc figure is the
-* peak-to-peak of OUT2 over the last 2 us of 10 us after HIT rises; with no hit
-* nothing is printed. Solver ringing would show as a difference between them.
-*   osc_trap_mv, osc_gear_mv   the two figures, mV
-*   osc_diff_mv                their difference, mV (budget <= 0.05)
+* method: oscillation figure under trap and gear
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=30f leak=20n
 .include channel.inc

@@ -1,14 +1,4 @@
-* noise: equivalent noise charge at the discriminator input
-*
-* The charge gain comes from a {q} (2 fC) pulse in this deck; the output noise
-* of OUT2 is integrated by .noise from 1 kHz to 10 GHz with no leakage ({leak} 0
-* for the rows), every device and the bench's bias impedances included.
-*   enc_e        sqrt(integrated output noise) / charge gain, electrons rms
-*   vnoise_uv    the integrated output noise, uV rms
-*   gain_mv_fc   the charge gain it is divided by, mV/fC
-* Writes noise_parts.txt (each device's integrated output noise); the post
-* script benches/noise_parts.py prints the largest device contributions.
-* Rows: enc (every corner), enc_stretch (tt).
+* noise: equivalent noise charge
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=2f leak=0
 .include channel.inc

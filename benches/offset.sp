@@ -1,19 +1,4 @@
-* offset: the charge at which this channel fires for a nominal 2000-electron threshold
-*
-* One mismatch sample a run (signoff seeds it). With VTH at its nominal
-* VREF - 36.5 mV, the channel fires when OUT2 falls below VTH plus the
-* discriminator's offset; OUT2 rests at VREF plus the gain stage's offset. A DC
-* sweep of the VTH source upward through OUT2's rest level (2 mV steps over
-* +-16 mV, then 0.2 mV steps around the trip) finds VTH*, where HIT rises with
-* OUT2 at rest: the excursion that fires this sample is VTH* - VTH
-* (both offsets included). The charge gain of this sample comes from a {q}
-* (2 fC) pulse in the same deck.
-*   thr_e        (VTH* - VTH) / charge gain, electrons (nominal 2000)
-*   thr_mv       VTH* - VTH, mV (nominal 36.5)
-*   gain_off_mv  OUT2 at rest less VREF, mV
-*   disc_off_mv  VTH* less OUT2 at rest, mV (the discriminator's input offset)
-*   gain_mv_fc   this sample's charge gain, mV/fC
-* Row: thr_sigma (sigma over 100 samples).
+* offset: firing charge for a nominal 2000-electron threshold
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=2f leak=0
 .include channel.inc

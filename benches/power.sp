@@ -1,14 +1,4 @@
-* power: channel power at rest, from an idle transient
-*
-* Supply current plus every bias current, each counted as drawn from VDD: the
-* bench's current sources (and their 100 MOhm shunts) hang from VDD, so the
-* supply source carries them; the voltage biases (VREF, VTH, VKRUM) and EN are
-* added at VDD by magnitude. Averaged over 1 to 2 us of a transient with no
-* charge (an operating point that fails falls back to a transient: read the log).
-*   power_uw     VDD x (supply + bias currents), uW
-*   ivdd_ua      the supply source's current, uA (pins included)
-*   ibias_v_na   the voltage biases' currents together, nA
-* Row: power (tt).
+* power: channel power at rest
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc

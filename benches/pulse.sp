@@ -1,13 +1,4 @@
-* pulse: rise time and charge gain at the discriminator input (OUT2), and the hit
-*
-* A charge {q} of electrons at 1 us on the 150 fF sensor, with {leak} leakage.
-* Prints, each built on OUT2's excursion after the injection:
-*   gain_mv_fc  peak excursion of OUT2 below its pre-hit baseline over q (mV/fC)
-*   rise_ns     time from the injection (1 us) to 90% of that excursion (ns)
-*   hit         1 if HIT rose above VDD/2 after the injection and was low before
-*   peak_mv, out1_peak_mv  the excursions at OUT2 and OUT1 (mV)
-* Rows: rise_4fc (q 4 fC), gain_2fc (q 2 fC), gain_2fc_leak, and the chain rows.
-* Writes pulse_wave.txt (OUT1, OUTSF, OUT2, HIT against time) for the plot of make sim.
+* pulse: rise, charge gain and hit at OUT2
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=4f leak=0
 .include channel.inc

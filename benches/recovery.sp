@@ -1,20 +1,4 @@
-* recovery: baseline after a large hit with leakage, and oscillation
-*
-* A 2 fC calibration charge at 0.3 us, then the charge {q} (30 fC for the rows) at
-* 2 us with {leak} (20 nA), and a record of 10 us after the hit. Every figure is
-* built on the hit itself: the time t_hit at which HIT rises, and OUT2's
-* excursion. If HIT does not rise for the hit, or OUT2 does not move past the
-* threshold, or the calibration charge shows less than half the specification's
-* least gain (40 mV/fC: a channel that is alive but broken, such as a follower
-* with no bias, still passes a 30 fC hit through its gate capacitance), no figure
-* is printed.
-*   settle_mv  largest distance of OUT2 from its pre-hit baseline, from
-*              t_hit + 2 us to the end of the record (t_hit + 10 us), mV
-*   osc_mv     peak-to-peak of OUT2 over the last 2 us of the record, mV
-*   drift_mv   OUT2's drift over the 0.5 us before the hit (settled operating point), mV
-*   cal_mv_fc  the calibration charge's gain, mV/fC
-*   excursion_mv, tot_ns  the hit's excursion at OUT2 and HIT's time over threshold
-* Rows: recovery_2us, recovery_no_osc, recovery_mc, recovery_tt and the review rows.
+* recovery: baseline after a large hit with leakage
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=30f leak=20n
 .include channel.inc

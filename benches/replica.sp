@@ -1,15 +1,4 @@
-* Lintrel bench replica: design review R5 (replica headroom), DC sweep of VREF 0.9 to 1.3 V
-* Instantiates lintrel_replica and lintrel_gain (OUTSF held at its 0.9 V rest level by a
-* source) and sweeps the VREF source (vvref in sensor.inc). Prints:
-*   vfb2_min_v       least VFB2 over the sweep, V (review: >= 0.3 V at every corner)
-*   vds_sink_min_mv  least Vds of the replica's current sink (the 10-unit nfet stack from
-*                    VFB2 to VSS) over the sweep, mV
-*   vds_sink_top_min_mv  least Vds of the stack's top unit, mV (it saturates at a few UT)
-*   rfb2_min_mohm, rfb2_max_mohm  range of Mfb2's small-signal resistance 1/gds at its
-*                    operating point (VDS ~ 0) over the sweep, MOhm (budget 4 to 6.5)
-*   irep_vref_na     current the replica draws from VREF at VREF = 1.1 V, nA (<= 50)
-* Run by hand from benches/: ngspice -b replica.sp
-* No .temp line: ngspice runs at 27 C unless the sign-off header sets the corner's temperature.
+* replica: VFB2 and Rfb2 over VREF
 .param vdd=1.8 q=0 leak=0
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include sensor.inc

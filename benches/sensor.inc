@@ -1,19 +1,11 @@
-* Lintrel bench environment: sensor and bias model (included by every deck)
-*
-* Sensor: 150 fF from IN to VSS; a charge {q} as a 1 ns rectangular current
-* drawn out of IN starting at 1 us (electrons: current out of IN); a DC
-* leakage {leak} drawn out of IN (0 to 20 nA).
-* Voltage biases: ideal source through 10 kOhm, 1 pF to VSS on the pin.
-* Current biases: ideal source with 100 MOhm in parallel, both from VDD into
-* the pin, 1 pF on the pin. HIT loaded with 10 fF. Supply {vdd}.
-* The decks set q, leak and vdd; the bias values below are the nominal
-* settings of the plan at every corner (a bias DAC's job).
-.param vref=1.10 vkrum=0.35 vthr=36.5m
+* Lintrel sensor and bias model
+.param vref=1.10 vkrum=0.35 vthr=41.9m
 .param ibcsa=1.0u iff=0.6u ibsf=0.25u ibgain=0.35u irep=0.5u ibdisc=0.4u
-.param en=1 tq=1u rshunt=100meg
+.param en=1 tq=1u rshunt=100meg enlow=1 ten=1n
 
 vsup vdd 0 {vdd}
-ven en_s 0 {en*vdd}
+* EN starts at enlow*en*vdd and steps to en*vdd at ten (enlow=1: constant)
+ven en_s 0 pwl(0 {enlow*en*vdd} {ten} {enlow*en*vdd} {ten+5n} {en*vdd})
 ren en_s en 10k
 
 * sensor

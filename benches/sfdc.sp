@@ -1,11 +1,4 @@
-* sfdc: lintrel_sf DC transfer over OUT1 = 0.35 .. 0.65 V (rest + 0.3 V); design-review R3
-* Prints:
-*   sf_gain_min  = least slope dOUTSF/dOUT1 over the sweep (budget >= 0.85)
-*   outsf_rest_v = OUTSF at OUT1 = 0.35 V, in V
-*   headroom_mv  = VDD - OUTSF at OUT1 = 0.65 V less the current source's |Vdsat|, in mV (budget >= 50)
-* Run by hand from benches/: ngspice -b sfdc.sp  (tt, 1.8 V, 27 C; the sign-off tool
-* replaces the .lib line and supplies vdd and the temperature at the other corners).
-* The Vdsat comes from the schematic's device xmp_src1 (one of the ten source units).
+* sfdc: follower DC transfer
 .param vdd=1.8 q=0 leak=0
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include sensor.inc

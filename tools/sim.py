@@ -106,8 +106,10 @@ def resolve_corner(name: str, temp: float | None, corners: dict[str, dict]) -> t
 
 
 def signoff_sim(benches: list[str], out: str, corners: list[str], at: dict[str, float],
-                samples: int | None = None) -> int:
+                samples: int | None = None, schematic: bool = False) -> int:
     cmd = ["signoff", "sim", CONFIG, *benches, "--out", out, "--corner", ",".join(corners)]
+    if schematic:
+        cmd.append("--schematic")
     for k, v in at.items():
         cmd += ["--at", f"{k}={v:g}"]
     if samples is not None:
@@ -155,7 +157,7 @@ def plot_pulse(out: Path, png: Path, title: str) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Lintrel's user simulations")
-    ap.add_argument("what", choices=["sim", "corners", "mc"])
+    ap.add_argument("what", choices=["sim", "pex", "corners", "mc"])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--temp", default="")
     ap.add_argument("--q", default="4fC")
@@ -174,16 +176,18 @@ def main(argv=None) -> int:
     if a.check:
         print(f"corner={corner} temp={temp} q={q:g} leak={leak:g}")
         return 0
-    if a.what == "sim":
+    if a.what in ("sim", "pex"):
         at = {"q": q, "leak": leak}
         if temp is not None:
             at["temp"] = temp
-        rc = signoff_sim(["pulse"], "build/sim", [corner], at)
+        out = f"build/{a.what}"
+        rc = signoff_sim(["pulse"], out, [corner], at, schematic=a.what == "sim")
         if rc != 0:
             return rc
+        netlist = "schematic" if a.what == "sim" else "drawn blocks extracted"
         t = f"pulse, {corner}" + (f", {temp:g} C" if temp is not None else "") + \
-            f", Q = {q * 1e15:g} fC, leak = {leak * 1e9:g} nA (schematic)"
-        plot_pulse(ROOT / "build/sim", ROOT / "build/sim/pulse.png", t)
+            f", Q = {q * 1e15:g} fC, leak = {leak * 1e9:g} nA ({netlist})"
+        plot_pulse(ROOT / out, ROOT / out / "pulse.png", t)
         return 0
     if a.what == "corners":
         return signoff_sim(["pulse"], "build/corners", sorted(corners), {"q": q, "leak": leak})
