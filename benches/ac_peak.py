@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the ac bench: the peak that the chain's shaping gives a charge.
-
-Reads ac_out2.txt (OUT2 over an AC current drawn out of IN, a linear .ac, as
-wrdata writes it: frequency, real, imaginary) in the run folder, and takes the
-response to a charge impulse Q: v(t) = (Q/pi) * integral of Re[H(w) e^(jwt)] dw,
-by the trapezoid rule over the linear frequency grid, for t from 0 to 2 us.
-Prints expected_mv_fc (the largest |v| over Q, mV/fC) and peak_factor (that over
-a1_mv_fc x asf x a2, read from run.log) and t_peak_ns. Exits non-zero when a
-file or a figure is missing.
-"""
+"""Peak of the chain shaping from the ac bench."""
 import os
 import re
 import sys

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the headroom bench: the least saturation margin of each block.
-
-Reads headroom_show.txt (ngspice's `show m : id vds vdsat` of the channel at rest)
-in the run folder ($SIGNOFF_DIR, or . by hand). A device counts if it conducts
-more than 1 nA and is not triode by design (TRIODE below, each with its reason).
-Prints BLOCK_sat_mv (least |VDS| - VDSAT in the block, mV), the device that sets
-it, and min_sat_mv. Exits non-zero if the file is missing, a block has no device,
-or two devices' names can't be told apart: a check that cannot run must not pass.
-"""
+"""Saturation margins from the headroom bench."""
 import os
 import re
 import sys

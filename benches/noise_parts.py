@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the noise bench: the largest device contributions to the ENC.
-
-Reads noise_parts.txt (ngspice's integrated output noise of each device, V^2,
-written by benches/noise.sp) and the gain printed in run.log, both in the run
-folder ($SIGNOFF_DIR, or the current folder for a hand run), and prints the five
-largest devices as lines 'noise part: DEVICE E e rms (P % of the total power)'.
-Exits non-zero when a file is missing or holds no device, or when the operating
-point failed (benches/op_guard.py): a check that cannot run must not pass.
-"""
+"""Largest noise contributions from the noise bench."""
 import os
 import re
 import sys

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the channel benches: refuses a run whose operating point failed.
-
-ngspice falls back silently to a transient operating point when the DC one does
-not converge, and starts the record unsettled (the project's notes on ngspice).
-This reads the run's log ($SIGNOFF_DIR/run.log, or ./run.log by hand) and exits
-non-zero if ngspice fell back, so the bench's figures are voided.
-"""
+"""Operating-point guard for the channel benches."""
 import os
 import re
 import sys

@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Loop stability of the preamplifier and the gain stage.
-
-Each loop is broken at its amplifier's input gates: the block's netlist is copied,
-the gate terminal of every MOS on the summing node is moved to a probe node, and
-Middlebrook's two injections (a series voltage and a shunt current) are placed
-between the summing node and that probe node, with the whole channel around the
-block so that it carries its real loads. The probe exists only in this bench, so
-the same script runs on the schematic and on the extracted block.
-
-Prints csa_pm_deg, csa_fc_mhz, csa_dc_db, gain_pm_deg, gain_fc_mhz and gain_dc_db.
-"""
+"""Loop stability of the preamplifier and the gain stage."""
 from __future__ import annotations
 
 import os
@@ -24,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PROBE = "pgate"
 SUM_PORT = "psum"
 
+# Break each loop at its amplifier's input gates and put Middlebrook's two
+# injections between those gates and the summing node, inside the whole channel
+# so that every block carries its real load. The probe lives only here, so the
+# same bench runs on the schematic and on the extracted blocks.
 # loop name, block, its instance in the channel, summing node
 LOOPS = [
     ("csa", "lintrel_csa", "xcsa", "IN"),

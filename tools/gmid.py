@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the SKY130 kit's core devices, from ngspice sweeps.
-
-For each of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt, at tt and
-27 C, |VDS| = 0.9 V, W = 5 um, source and body at the same rail, and L from the
-minimum to 8 um, the script
-
-1. sweeps VGS by DC and reads gm, gds, cgg and ID of each device;
-2. finds, on the strong side of the gm/ID peak, the VGS of each gm/ID of the grid
-   (4, 6, ... 26 /V) that the device reaches, and there reads the current density,
-   the intrinsic gain gm/gds and the transit frequency gm / (2 pi cgg);
-3. runs .noise at that VGS with the drain held at AC ground, and writes the
-   drain-current noise over gm as the input-referred density of a 1 um wide
-   device: white (at 100 MHz) and flicker (at 1 kHz, less the white part), both
-   in nV/rtHz. They scale as 1/sqrt(W) at the same L and gm/ID.
-
-It writes tools/gmid/<device>.csv. The netlists cite a row as
-[gmid DEVICE L=.. gm/ID=..].
-
-    python3 tools/gmid.py [--out tools/gmid] [--ngspice ngspice]
-"""
+"""gm/ID tables of the SKY130 core devices."""
 from __future__ import annotations
 
 import argparse

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""The user's simulation commands of Lintrel: make sim, make corners, make mc.
-
-Each checks its arguments, then runs the benches through `signoff sim` (which
-loads the kit's corner and seeds mismatch samples), prints the figures, and for
-`sim` plots OUT1, OUT2 and HIT of the pulse bench.
-
-    make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n
-    make corners Q=2fC LEAK=20n
-    make mc
-
-CORNER is a process (tt, ss, ff) or a corner of the locked limits file
-(tt, ss_cold, ss_hot, ff_cold). A process runs at the supply and R/C of its
-locked corner (tt: tt; ss: ss_hot, 1.62 V, high R and C; ff: ff_cold, 1.98 V,
-low R and C) and at TEMP, 27 C unless given. A corner name runs at its own
-temperature unless TEMP is given. Q is a charge with its unit (4fC, 0.5fC,
-1.5pC is refused as out of range); LEAK a current with its unit (20n, 20nA,
-500p). A malformed or out-of-range value is refused with a one-line error.
-"""
+"""Lintrel user simulations."""
 from __future__ import annotations
 
 import argparse
