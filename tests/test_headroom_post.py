@@ -45,3 +45,33 @@ def test_main_fails_when_a_block_is_missing(tmp_path, monkeypatch):
     (tmp_path / "headroom_show.txt").write_text(SHOW.replace("m.xch.xsf.", "m.xch.xzz."))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert h.main() != 0
+
+
+EXTRACTED = """* t
+.subckt lintrel_csa IN OUT1 VKRUM IBCSA IFF EN VDD VSS
+X0 VSS IN fold VSS sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=8 l=0.5
+X1 rv_m VKRUM tail_k tail_k sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=0.42 l=4
+X2 ghost g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends lintrel_csa
+"""
+
+
+SCHEMATIC = """* t
+.subckt lintrel_csa IN OUT1 VKRUM IBCSA IFF EN VDD VSS
+xm_in fold IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=1 pd=1 ps=1
+xm_rv2 rv_m VKRUM tail_k tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=1 as=1 pd=1 ps=1
+.ends lintrel_csa
+"""
+
+
+def test_extracted_devices_take_their_schematic_names(tmp_path):
+    (tmp_path / "lintrel_csa.sp").write_text(SCHEMATIC)
+    names = h.schematic_names(EXTRACTED, tmp_path)
+    assert names[("xcsa", "x0")] == "xm_in"          # drain and source swapped by the extraction
+    assert names[("xcsa", "x1")].startswith("xm_r")  # a degeneration unit, triode by design
+    assert names[("xcsa", "x2")] == "x2"             # no schematic device: counted, never excused
+
+
+def test_switches_and_logic_are_left_out_by_name():
+    assert h.triode("xcsa", "xm_in_off") and h.triode("xgain", "xsw_x") and h.triode("xdisc", "xmen_n")
+    assert not h.triode("xcsa", "xm_in") and not h.triode("xgain", "xmn_t1")

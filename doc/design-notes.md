@@ -138,6 +138,26 @@ from ideal sources (not committed), "signoff sim" means
     figures are voided when its gain is under 40 mV/fC, half the specification's least
     gain. The design was not changed.
 
+## Layout
+
+26. **The first drawn gain stage slowed the channel by about 13 ns** (signoff sim pulse
+    with lintrel_gain extracted and the other blocks schematic: rise at ss_hot 43.0 to
+    55.9 ns at 4 fC, 56.5 to 71.1 ns at 8 fC; the block's own step peaked at 36 ns against
+    20 ns on the schematic). Cause: one 65 um row of top sources, the output mirror far
+    from the cascodes, and long spines, which put 24 fF on each folding node (6.5 fF
+    between them), 22 fF on OUT2 and 21 fF on the mirror gate. Fix: the top sources in
+    two rows around one drain channel, the mirror beside the cascodes, Cf2 above the
+    output, the pair between the sources and the cascodes with its gates under the x
+    spine, drain metal kept to the drain regions. The block step now peaks at 24.6 to
+    31.0 ns over the corners (signoff run signoff/lintrel_gain.toml, extracted).
+27. **Like units closer than 0.63 um failed the implant spacing rule** (Magic DRC on the
+    sample cell). Fix: one nsdm or psdm rectangle covers a whole group of like units
+    (`cover` in layout/units.py).
+28. **Metal 3 near a MIM unit failed capm.11** (KLayout deck): unrelated metal 3 must
+    stay 1.34 um from a capm, so MIM units sit 1.5 um apart; 0.3 um metal 3 tracks with
+    0.5 um via pads left notches that failed the spacing rule, so tracks are as wide as
+    their pads.
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
