@@ -10,7 +10,7 @@ VENV   := .venv
 PY     := $(VENV)/bin/python
 PACKAGES := numpy scipy pytest matplotlib gdstk
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
-CROSSING_BENCHES := krum sfdc replica stability pulse headroom
+CROSSING_BENCHES := csa_step gain_step disc_step krum sfdc replica stability pulse headroom
 
 .PHONY: all venv sim pex corners mc test gmid layout layout-png crossings model datasheet clean
 

@@ -1,6 +1,6 @@
 * disc_step: discriminator delay from an OUT2 step past VTH to HIT
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.10 vthr=41.9m od=100m ibdisc=0.4u
+.param vdd=1.8 vref=1.10 vthr=35.9m od=100m ibdisc=0.4u
 .include ../netlists/lintrel_disc.sp
 .csparam vddv={vdd}
 

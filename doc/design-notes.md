@@ -59,6 +59,45 @@ from ideal sources (not committed), "signoff sim" means
     mismatch); whether that is enough is read from the next mismatch run, see
     signoff/pending.
 
+34. **The channel took about 6.3 us to settle after EN rose, and HIT fired while it
+    started** (startup bench, tt, 20 nA: 6.4 us after EN, 7.0 us after power-up). Cause:
+    both filter capacitors (pbf and casc_p) sit at VDD after power-up or EN, so the folded
+    source stays off, and IN starts at VSS with only the Krummenacher's 40 to 60 nA to
+    charge about 200 fF. Fix: two start-up aids. A replica folded-source unit and
+    cascode, compared with one bn unit, turn on two l = 4 pull-downs on pbf and casc_p
+    while the replica is starved; both lines settle about 0.1 us after EN and the aid is
+    off at rest. A replica of the input device senses IN 45 to 63 mV below its rest level
+    and a feed device then charges IN from VDD; at rest it sits at VGS = -0.6 V. The
+    filters are unchanged, so their noise benefit stays (scratch .noise, tt: 206.9 to
+    206.0 e). Settling after EN is now 4.7 to 5.7 us over the corners (startup bench,
+    preamplifier and gain stage extracted).
+35. **The first IN start-up aid latched the preamplifier at ss_cold after power-up** (OUT1
+    at VSS, IN at 0.676 V). Cause: a w = 0.42, l = 4 reference put the trip point above
+    IN's rest level. Fix: reference w = 1, l = 8 and sensing replica w = 1, l = 0.5.
+36. **Answer to note 10: the net Krummenacher current below VKRUM came within 1.8 nA of
+    zero in 100 mismatch samples** (krum bench, figure below_na, tt, 100 samples,
+    schematic). Cause: the Krummenacher mirror's mismatch, 2.2 nA for 5 mV of Vt on kd1 or
+    km1. A mirror gain of 1.3 raised the least magnitude to 5.6 nA but doubled the
+    recovery residual at ss_hot (0.74 to 1.39 mV); a w = 2 mirror gave 4.3 mV at tt.
+    Neither was kept. Fix: the OUT1-side degeneration is shorter than the VKRUM side
+    (l = 3.3 against 6), so below VKRUM it saturates at a higher current, and the tail
+    and its diode are w = 1, l = 10 (plateau sigma 5.9 to 2.7 nA). Least magnitude now
+    10.9 nA over the same 100 samples (row krum_below_mc). OUT1 rests about 95 mV above
+    VKRUM in exchange.
+37. **Each side of the Krummenacher pair was one w = 0.42, l = 4 device, which cannot be
+    drawn ABBA** (second review, R13). Fix: two w = 0.42, l = 2 units in series a side,
+    drawn ABBA; the r1 rows ran again on the changed schematic.
+38. **The first drawn preamplifier lost 23 % of its OUT1 step** (signoff run
+    signoff/lintrel_csa.toml, extracted). Cause: 5 fF from IN to OUT1 on parallel tracks.
+    Fix: the IN devices grouped together and Cf1 at the block's edge: IN carries 13.7 fF
+    of wiring and 1.3 fF to OUT1.
+39. **The extracted preamplifier failed recovery: 1.70 mV at tt and 2.72 mV at ss_hot
+    against 2 mV** (signoff sim recovery, preamplifier extracted). Cause: 7.9 fF of wiring
+    on km_d slowed the Krummenacher mirror's pole. Fix: mirror units w = 0.7, l = 1.4:
+    0.08 and 0.25 mV.
+40. **A stub on each folded-source drain added about 7 fF to the folding node.** Fix: the
+    drains stay on one bus.
+
 ## Follower (lintrel_sf)
 
 11. **The first follower deck did not converge (singular matrix at IN and HIT)**: the same
@@ -157,6 +196,37 @@ from ideal sources (not committed), "signoff sim" means
     stay 1.34 um from a capm, so MIM units sit 1.5 um apart; 0.3 um metal 3 tracks with
     0.5 um via pads left notches that failed the spacing rule, so tracks are as wide as
     their pads.
+
+29. **The discriminator moved its own input: at 1 fC the rise at OUT2 was 52.2 ns with
+    HIT firing against 22.5 ns with the threshold out of reach** (signoff sim pulse, tt,
+    vthr = 0.5 for the quiet run). Cause: the gate charge of the comparator's OUT2-side
+    input. Held quiet, that input follows OUT2 and its gate-source capacitance is
+    bootstrapped (26 fF seen at OUT2); near the threshold the pair shares its tail and
+    OUT2 sees 45 to 50 fF; after firing the threshold side goes into triode and drags the
+    tail 40 to 50 mV down. With an ideal unity buffer in front of that input, firing and
+    quiet both gave 134.6 mV/fC and 14.6 ns (scratch deck, tt), so the whole effect went
+    through that gate. Drain cascodes (50.9 ns), a clamp on o1 (29.4 ns, 9 % less gain)
+    and a follower on the tail (33.4 ns) did not cure it. Fix: a unity-gain follower
+    (five-transistor amplifier, 2.4 uA) drives the comparator from OUT2, and its pair
+    stays balanced whatever the comparator does: the rise differs by 1.06 ns at most and
+    the gain by 1.27 % at most over the four corners at 1 and 4 fC (signoff sim kickback,
+    discriminator and gain stage extracted).
+30. **The follower added about 1.5 mV rms of offset** (block deck, 200 mismatch samples).
+    Fix: comparator input units w = 6 in place of 4: 2.09 mV rms for the whole
+    discriminator against its 2.0 mV budget (thr_sigma 168.5 e, limit 250, met).
+31. **The extracted discriminator took 41 to 52 ns at 100 mV of overdrive against 25 to
+    33 ns on the schematic** (signoff run signoff/lintrel_disc.toml). Cause: about 22 fF of
+    wiring on o1. Fix: the second stage over the middle of the load and two-finger units
+    sharing a drain: 17.8 fF and 38 to 47 ns.
+32. **The 8 fC rise reached 60.2 ns at ss_hot with the extracted discriminator** (signoff
+    sim pulse, follower units w = 4). Cause: once OUT2 falls faster than the follower's
+    2.4 uA tail can slew its output, the follower's input pair cuts off and its gate
+    capacitance loads the gain stage while it slews. Fix: follower units w = 3 (53.4 ns
+    with the gain stage schematic).
+33. **Via 2 length and metal 3 notch errors in the drawn discriminator** (KLayout deck).
+    Cause: two stubs of one net landing 0.1 to 0.66 um apart, and a spine via beside a
+    stub via. Fix: such stubs land on the first via, and spines keep 0.85 um from vias
+    of the same net.
 
 ## Runs recorded here
 
