@@ -1,7 +1,8 @@
 * gain_step: OUT2 step over an OUTSF step, and t2
-.param vdd=1.8 vref=1.10 vfb2_drop=0.33 ibgain=0.35u step=50m
+.param vdd=1.8 vref=1.10 ibgain=0.35u irep=0.5u step=50m
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlists/lintrel_gain.sp
+.include ../netlists/lintrel_replica.sp
 .options reltol=1e-4
 
 * supply, enable and bias pin as in sensor.inc
@@ -12,13 +13,16 @@ iibgain vdd ibgain {ibgain}
 ribgain vdd ibgain 100meg
 cibgain ibgain 0 1p
 
-* VREF and VFB2 through 10 kOhm with 1 pF
+* VREF through 10 kOhm with 1 pF
 vvref vref_s 0 {vref}
 rvref vref_s vref 10k
 cvref vref 0 1p
-vvfb2 vfb2_s 0 {vref-vfb2_drop}
-rvfb2 vfb2_s vfb2 10k
-cvfb2 vfb2 0 1p
+
+* VFB2 from the replica, fed as in sensor.inc
+iirep vdd irep {irep}
+rirep vdd irep 100meg
+cirep irep 0 1p
+xrep vref vfb2 irep en vdd 0 lintrel_replica
 
 * OUTSF: a 2 ns edge through the follower's output resistance
 vsf sf_s 0 pwl(0 0.85 2u 0.85 {2u+2n} {0.85+step})

@@ -25,6 +25,7 @@ TRIODE = {
     ("xcsa", "xm_kd2"): "lower unit of the Krummenacher mirror's two-unit series stack (one L=4 device)",
     ("xcsa", "xm_km2"): "lower unit of the Krummenacher mirror's two-unit series stack (one L=4 device)",
     ("xrep", "xms"): "the replica's sink is a 10-unit series stack: only its top unit xms1 saturates",
+    ("xdisc", "xmb_sink"): "discriminator: second-stage sink, holds o2 at VSS while OUT2 > VTH",
     ("xdisc", "xml_b"): "discriminator: first-stage load on the output side, at the rail while OUT2 > VTH",
     ("xdisc", "xmhys_b"): "discriminator: hysteresis leg on the output side, at the rail while OUT2 > VTH",
     ("xdisc", "xmhys_asw"): "hysteresis switch, on or off",

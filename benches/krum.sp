@@ -34,7 +34,9 @@ alter rhold = 1e-3
 alter rforce = 1e-3
 let lo = vkrum_dc - 0.65
 let hi = vkrum_dc + 0.65
-dc vforce $&lo $&hi 0.005
+set lo_s = "$&lo"
+set hi_s = "$&hi"
+dc vforce $lo_s $hi_s 0.005
 let dv = v(out1) - v(vkrum)
 let iin = -i(vamm)
 let gfv = deriv(iin)/deriv(dv)
@@ -57,5 +59,24 @@ if gf_at gt 0
   end
 end
 print gf_ns plateau_na below_na sign_ok
+set ip_s = "$&ip"
+
+* the plateau again with the pin shunts removed (IFF's reaches the tail through the divider)
+alterparam rshunt=1e15
+reset
+op
+let vin_ns = v(in)
+alter vhold dc = vin_ns
+alter rhold = 1e-3
+alter rforce = 1e-3
+dc vforce $lo_s $hi_s 0.005
+let dv = v(out1) - v(vkrum)
+let iin = -i(vamm)
+let ip_ns = 0
+meas dc ip_ns find iin when dv=0.6
+if ip_ns gt 0
+  let plateau_shunt_pct = abs($ip_s/ip_ns - 1)*100
+  print plateau_shunt_pct
+end
 .endc
 .end

@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import op_guard  # noqa: E402
+import headroom_post  # noqa: E402
 
 QE = 1.602177e-19
 
@@ -58,9 +59,14 @@ def main() -> int:
         print(f"noise_parts: no device noise in {f}", file=sys.stderr)
         return 1
     total = sum(p.values())
+    cells = folder / "cells.spice"
+    names = headroom_post.schematic_names(cells.read_text()) if cells.is_file() else {}
     for dev, v in sorted(p.items(), key=lambda kv: -kv[1])[:5]:
         enc = v ** 0.5 / (gain * 1e12) / QE
-        print(f"noise part: {dev} {enc:.1f} e rms ({100 * v / total:.1f} % of the total power)")
+        where = dev.split(".")
+        unit = names.get((where[1], where[2])) if len(where) == 3 and where[0] == "xch" else None
+        shown = f"{dev} ({unit})" if unit and unit != where[2] else dev
+        print(f"noise part: {shown} {enc:.1f} e rms ({100 * v / total:.1f} % of the total power)")
     return 0
 
 

@@ -22,10 +22,19 @@ rpin_ibdisc ibdisc 0 1meg
 rpin_in in 0 1g
 rpin_hit hit 0 1g
 
-.save v(vref) v(vfb2) v(xrep.s1) i(vmrep) @m.xg.xmfb2.msky130_fd_pr__pfet_01v8_lvt[gds]
+* test current into the summing node: the loop holds x, so it all flows through Mfb2
+itest 0 xg.x dc 1n
+
+.save v(vref) v(vfb2) v(xrep.s1) i(vmrep) v(out2) v(xg.x)
 
 .control
+set num_threads=1
 dc vvref 0.9 1.3 0.01
+set up = "$curplot"
+alter itest dc = -1n
+dc vvref 0.9 1.3 0.01
+set down = "$curplot"
+setplot $up
 * figures from whole-vector functions (no meas that could keep a stale value);
 * each starts from a failing sentinel and is set only if the sweep produced its vector
 let vfb2_min_v = -1
@@ -38,7 +47,7 @@ if length(v(vfb2)) = 41
   let vfb2_min_v = vecmin(v(vfb2))
   let vds_sink_min_mv = 1e3*vecmin(v(vfb2))
   let vds_sink_top_min_mv = 1e3*vecmin(v(vfb2)-v(xrep.s1))
-  let rfb2 = 1e-6/@m.xg.xmfb2.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let rfb2 = ({$down}.v(out2) - {$down}.v(xg.x) - v(out2) + v(xg.x))/2e-9*1e-6
   let rfb2_min_mohm = vecmin(rfb2)
   let rfb2_max_mohm = vecmax(rfb2)
   * sweep point 20 is vvref = 1.10 V

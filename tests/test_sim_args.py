@@ -84,3 +84,12 @@ def test_command_line_bad_is_one_line_and_nonzero(args, word):
     assert r.returncode != 0
     lines = r.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("error: ") and word in lines[0]
+
+
+def test_a_bench_that_printed_nothing_is_a_failure():
+    out = ("pulse tt leak=0 q=4e-15: base=1.1, hit=1, gain_mv_fc=110\n"
+           "row function_quiet, missed: 1 (at most 0) at tt\n"
+           "pulse ss_hot leak=0 q=4e-15: base=1.1\n")
+    assert sim.ran_everywhere(out, ["pulse"], ["tt"]) == []
+    assert sim.ran_everywhere(out, ["pulse"], ["tt", "ss_hot"]) == ["pulse ss_hot"]
+    assert sim.ran_everywhere("", ["offset"], ["tt"]) == ["offset tt"]

@@ -1,7 +1,8 @@
 # Lintrel: design notes
 
-Each design failure met on the way: what was seen, its cause, the fix. Figures are
-schematic, from the runs named; "block deck" means a scratch deck of one block driven
+Each design failure met on the way: what was seen, its cause, the fix. Figures come
+from the runs named, on the schematic unless the note says a block was extracted;
+"block deck" means a scratch deck of one block driven
 from ideal sources (not committed), "signoff sim" means
 `signoff sim signoff/lintrel.toml BENCH --corner C` on the committed netlists.
 
@@ -56,8 +57,7 @@ from ideal sources (not committed), "signoff sim" means
     about -14 nA (the OUT1-side degeneration saturates), and a mismatch of the pair and
     the small mirror (W = 0.42, L = 2 units) can cancel it, leaving a second stable
     state. First fix: mirror units W = 1 (2.4 times the area, 1.5 times less current
-    mismatch); whether that is enough is read from the next mismatch run, see
-    signoff/pending.
+    mismatch); it was not enough, and note 36 gives the fix.
 
 34. **The channel took about 6.3 us to settle after EN rose, and HIT fired while it
     started** (startup bench, tt, 20 nA: 6.4 us after EN, 7.0 us after power-up). Cause:
@@ -117,22 +117,22 @@ from ideal sources (not committed), "signoff sim" means
 14. **OTA gain 39 dB** (block deck; budget 40 dB). Cause: Rfb2 loads OUT2 at DC. Fix:
     the same current increase: 41 dB loaded, 52 dB on its own.
 15. **Charge gain 177 mV/fC at 2 fC, over the specification's 160** (scratch chain deck
-    of csa, sf, gain and replica at tt). Cause: the plan's 114 mV/fC took a shaping factor
+    of csa, sf, gain and replica at tt). Cause: the first gain budget, 114 mV/fC, took a shaping factor
     of 0.70 from slower poles; this chain rises in 20 to 36 ns against tf = 157 ns and
     t2 = 109 ns, and keeps about 0.9 of the step. Fix: Cc = 60 fF (three units, Cc/Cf2 =
     3): 137 mV/fC at tt (signoff sim pulse), 123 to 150 expected with the MIM corners.
-    The plan's budget moves; the specification's 80 to 160 mV/fC does not.
+    The budget moves; the specification's 80 to 160 mV/fC does not.
 
 16. **Charge gain 161 mV/fC at ff_cold with 20 nA, over the specification's 160**
     (signoff run, row gain_2fc_leak; 156.6 mV/fC with no leakage). Cause: the low MIM
     corner moves Cf1 alone (Cc/Cf2 is a ratio of identical units), and the corners
     spread the gain from 122 to 161 mV/fC around 139 at tt. Fix: Cf1 = 21 fF in place of
-    the plan's 20 fF (116 to 155 mV/fC), then 22 fF once note 17's larger input pair had
+    the first 20 fF (116 to 155 mV/fC), then 22 fF once note 17's larger input pair had
     raised the gain again (to 159 mV/fC at ff_cold with 20 nA and 21 fF, signoff sim pulse
     on a scratch copy of the project).
 17. **Threshold sigma 247 e against the 250 e limit, met with no margin** (signoff run,
     thr_sigma, 100 samples). Cause: the gain stage's offset at OUT2 was 4.1 mV rms against
-    the plan's 2.0 mV (the discriminator's 1.5 mV was inside its budget): an input pair of
+    its 2.0 mV budget (the discriminator's 1.5 mV was inside its budget): an input pair of
     3 um^2 a side, and top sources that carry 1.3 times the pair's current, so their
     mismatch counts about 1.2 times at the input (their gm over the pair's, estimated). Fix: input units w = 6, l = 1 (12 um^2 a side,
     the same W/L) and top-source units w = 2, l = 4 (with their diode): 2.05 mV rms and
@@ -149,10 +149,9 @@ from ideal sources (not committed), "signoff sim" means
 20. **Hysteresis read 11 mV at first** (block deck). Cause: a 7 mV/us ramp measured the
     comparator's delay, not its hysteresis. Fix: measured by DC sweeps up and down:
     2.5 mV.
-21. **The discriminator needs a bias pin that the plan's port list does not give it.**
-    The plan's block table lists `lintrel_disc OUT2 VTH HIT EN VDD VSS`, while the plan
-    also feeds it from the 0.4 uA IBDISC pin that the channel has. Fix: the block's ports
-    are `OUT2 VTH HIT IBDISC EN VDD VSS`, wired to the channel's IBDISC.
+21. **The discriminator's first port list had no bias pin**, although its bias comes
+    from the channel's 0.4 uA IBDISC pin. Fix: the block's ports are
+    `OUT2 VTH HIT IBDISC EN VDD VSS`, wired to the channel's IBDISC.
 
 ## Benches
 
