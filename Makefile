@@ -66,9 +66,31 @@ test: venv
 	done; \
 	echo "== signoff/pending: what is still open =="; cat signoff/pending; exit $$rc
 
-model datasheet:
-	@echo "make $@: not built yet; it stands open in signoff/pending" >&2
-	@exit 1
+model: layout
+	@mkdir -p build
+	openvaf model/lintrel.va -o build/lintrel.osdi
+	@set -o pipefail; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lintrel.toml model \
+	  --corner $(CORNER) --out build/model -j 2 2>&1 | tee build/model.log
+	$(PY) model/plot.py build/model/spec/model/$(CORNER)/tot_walk.csv --out build/model/tot_walk_$(CORNER).png \
+	  --title "Lintrel model against the extracted channel, $(CORNER)"
+
+# the runs that the datasheet's plots read, each at tt on the extracted channel
+DATASHEET_RUNS := "pulse --at q=1f,2f,4f,8f,16f,30f --at leak=0" "recovery --at q=30f --at leak=20n" noise model
+
+# signoff sim exits 1 whenever a row misses under a sweep's own conditions, so only a
+# higher status stops here; the generator fails on any run that left a figure or file out
+datasheet: layout
+	@mkdir -p build/datasheet
+	@rc=0; for run in $(DATASHEET_RUNS); do \
+	  bench=$${run%% *}; \
+	  echo "== signoff sim signoff/lintrel.toml $$run --corner tt --samples 0 -j 2 =="; \
+	  rm -rf build/datasheet/$$bench; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lintrel.toml $$run --corner tt \
+	    --samples 0 --out build/datasheet/$$bench -j 2 > build/datasheet/$$bench.log 2>&1; \
+	  status=$$?; grep -v '^row ' build/datasheet/$$bench.log; \
+	  if [ $$status -gt 1 ]; then echo "make datasheet: signoff sim $$bench ended with $$status" >&2; rc=1; fi; \
+	done; exit $$rc
+	$(PY) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * bias: nA branches with and without the pin shunts
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
-.include channel.inc
+.include blocks.inc
 
 * test current into the summing node: the loop holds x, so it all flows
 * through Mfb2 and Rfb2 is the change of OUT2 - x over the change of the current

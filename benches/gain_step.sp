@@ -1,5 +1,5 @@
 * gain_step: OUT2 step over an OUTSF step, and t2
-.param vdd=1.8 vref=1.10 ibgain=0.35u irep=0.5u step=50m
+.param vdd=1.8 vref=1.10 ibgain=0.4u irep=0.5u step=50m
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../netlists/lintrel_gain.sp
 .include ../netlists/lintrel_replica.sp

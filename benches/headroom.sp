@@ -1,7 +1,7 @@
 * headroom: saturation margins at rest
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
-.include channel.inc
+.include blocks.inc
 .csparam vddv={vdd}
 
 .control

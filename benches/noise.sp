@@ -22,6 +22,7 @@ if gain_mv_fc gt 1
   let enc_e = sqrt(vn2)/($gain_s*1e12)/1.602177e-19
   print vnoise_uv enc_e
   print all > noise_parts.txt
+  wrdata noise_spectrum.txt noise1.onoise_spectrum
 else
   echo "noise: no charge gain at OUT2 (dead channel); enc_e not printed"
 end

@@ -10,6 +10,7 @@ iqcal in 0 pulse(0 {qcal/1n} {tcal} 10p 10p 0.99n 1)
 .control
 set num_threads=1
 tran 1n 12.2u 0 5n
+wrdata recovery_wave.txt v(xch.out2) v(hit)
 let vh = vddv/2
 meas tran cbase avg v(xch.out2) from=0.2u to=0.29u
 meas tran cmin min v(xch.out2) from=0.3u to=0.8u

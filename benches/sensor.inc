@@ -1,6 +1,6 @@
 * Lintrel sensor and bias model
 .param vref=1.10 vkrum=0.35 vthr=35.9m
-.param ibcsa=1.0u iff=0.6u ibsf=0.25u ibgain=0.35u irep=0.5u ibdisc=0.4u
+.param ibcsa=1.0u iff=0.6u ibsf=0.25u ibgain=0.4u irep=0.5u ibdisc=0.4u
 .param en=1 tq=1u rshunt=100meg enlow=1 ten=1n
 
 vsup vdd 0 {vdd}

@@ -4,7 +4,10 @@ import math
 
 import gdstk
 
+import rows
 import units
+from rows import (after, bridge, check_stubs, diode, drain_x, entries_of, gate_x, left_x, strip_under,
+                  tie_dummy, tie_source, well_over)
 
 N, NLVT, P, PLVT = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
@@ -195,99 +198,20 @@ class Router:
         for net, x in spines.items():
             ys = [self.track(channel, net) for channel, _ in by_net[net]]
             units.wire(cell, "m4", [(x, min(ys)), (x, max(ys))], 0.3 if net in NARROW else SPINE)
-        self._check()
-
-    def _check(self):
-        """Refuse stubs of two nets that would touch on m2 (a drawing slip)."""
-        for i, (net_a, x_a, lo_a, hi_a) in enumerate(self.stubs):
-            for net_b, x_b, lo_b, hi_b in self.stubs[i + 1:]:
-                if net_a != net_b and abs(x_a - x_b) < 0.6 and lo_a < hi_b + 0.5 and lo_b < hi_a + 0.5:
-                    raise RuntimeError(f"stubs of {net_a} and {net_b} meet near x={x_a}")
+        check_stubs(self.stubs)
 
 
 def place(cell, x, y, entries, gap=GAP):
     """Place units left to right from x; an entry is a unit's name or a dummy (name, device, w, l)."""
-    placed = {}
-    for entry in entries:
-        if isinstance(entry, tuple):
-            name, device, w, l = entry
-            fingers = 1
-        else:
-            name = entry
-            device, w, l = UNITS[name][:3]
-            fingers = UNITS[name][6] if len(UNITS[name]) > 6 else 1
-        bus = "full" if name[:2] in ("dn", "dp") else "local"
-        unit = units.mos(cell, device, w, l, fingers, x=x, y=y, drain_bus=bus)
-        placed[name] = unit
-        x = unit.diffusion.x1 + gap
-    return placed
-
-
-def after(placed, gap=GROUP_GAP):
-    return max(unit.diffusion.x1 for unit in placed.values()) + gap
-
-
-def bridge(cell, left, right, which):
-    """Join the gate bars (m1), source buses (m1) or drain buses (m2) of two neighbours."""
-    a, b = getattr(left, which), getattr(right, which)
-    units.rect(cell, a.layer, a.x1 - 0.1, max(a.y0, b.y0), b.x0 + 0.1, min(a.y1, b.y1))
-
-
-def tie_dummy(cell, unit, strip):
-    """Short a dummy's gate and drain to its source, and the source to the tap strip below."""
-    x = units.snap(unit.diffusion.x0 + units.SD / 2)
-    units.rect(cell, "m1", x - 0.13, unit.drain.cy, x + 0.13, unit.gate.y0 + 0.05)
-    units.via(cell, "m1", "m2", x, unit.drain.cy)
-    tie_source(cell, unit, strip)
-
-
-def diode(cell, unit):
-    """Join a unit's drain to its gate over its last drain region."""
-    x = drain_x(unit)
-    units.via(cell, "m1", "m2", x, unit.gate.cy)
-    units.wire(cell, "m2", [(x, unit.drain.cy), (x, unit.gate.cy)], STUB)
-
-
-def tie_source(cell, unit, strip):
-    """Join a source bus to the tap strip below it."""
-    units.rect(cell, "m1", unit.source.x0, strip.y1 - 0.05, unit.source.x1, unit.source.y0 + 0.05)
+    resolved = [entry if isinstance(entry, tuple) else (entry, *UNITS[entry][:3], *UNITS[entry][6:])
+                for entry in entries]
+    return rows.place(cell, x, y, resolved, gap)
 
 
 def tie_drain_to_source(cell, unit):
     """Join a one-finger unit's drain region to its source bus on m1 (a MOS capacitor)."""
     x = units.snap(unit.diffusion.x1 - units.SD / 2)
     units.rect(cell, "m1", x - 0.13, unit.source.y0, x + 0.13, unit.diffusion.y0 + 0.3)
-
-
-def left_x(unit):
-    return unit.diffusion.x0 + 0.16
-
-
-def drain_x(unit):
-    return units.snap(unit.drain.x1 - 0.16)
-
-
-def gate_x(cell, unit):
-    """Stub position for a gate; short units get it beside them on an extended bar."""
-    if unit.diffusion.x1 - unit.diffusion.x0 >= 1.0:
-        return left_x(unit)
-    x = units.snap(unit.diffusion.x0 - 0.2)
-    units.rect(cell, "m1", x - 0.16, unit.gate.y0, unit.gate.x0 + 0.05, unit.gate.y1)
-    return x
-
-
-def strip_under(cell, kind, group, y, margin=0.2):
-    """A tap strip below a row, its m1 0.25 under the source buses."""
-    x0 = min(unit.diffusion.x0 for unit in group) - margin
-    x1 = max(unit.diffusion.x1 for unit in group) + margin
-    return units.tap(cell, kind, x0, y - 1.105, x1 - x0)
-
-
-def well_over(cell, group, strip):
-    """One n-well over a row of pfets and its tap strip, so the units' wells never stand apart."""
-    x0 = min(min(unit.well.x0 for unit in group), strip.x0 - 0.2)
-    x1 = max(max(unit.well.x1 for unit in group), strip.x1 + 0.2)
-    units.rect(cell, "nwell", x0, strip.y0 - 0.4, x1, max(unit.well.y1 for unit in group))
 
 
 def wire_row(cell, router, row, strip, rail, below, above, gate_pins=True, drain_pins=True):
@@ -343,10 +267,6 @@ def row(cell, router, y, groups, below, above, rail=None, gate_pins=True, drain_
     wire_row(cell, router, placed, strip, rail, below, above, gate_pins, drain_pins)
     top = max(unit.bbox[3] for unit in everything)
     return placed, strip, units.snap(top + 0.5)
-
-
-def entries_of(groups):
-    return [entry for _, entries, _ in groups for entry in entries]
 
 
 def standing(cell, device, w, l, x, y):

@@ -2,7 +2,9 @@
 
 import gdstk
 
+import rows
 import units
+from rows import bridge, check_stubs, diode, drain_x, entries_of, gate_x, strip_under, tie_dummy, tie_source, well_over
 
 N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 
@@ -155,14 +157,7 @@ class Router:
         for net, x in spines.items():
             ys = [self.track(channel, net) for channel, _ in by_net[net]]
             units.wire(cell, "m4", [(x, min(ys)), (x, max(ys))], SPINE)
-        self._check()
-
-    def _check(self):
-        """Refuse stubs of two nets that would touch on m2 (a drawing slip)."""
-        for i, (net_a, x_a, lo_a, hi_a) in enumerate(self.stubs):
-            for net_b, x_b, lo_b, hi_b in self.stubs[i + 1:]:
-                if net_a != net_b and abs(x_a - x_b) < 0.6 and lo_a < hi_b + 0.5 and lo_b < hi_a + 0.5:
-                    raise RuntimeError(f"stubs of {net_a} and {net_b} meet near x={x_a}, y={lo_a}..{hi_a}")
+        check_stubs(self.stubs)
 
 
 def place(cell, x, y, entries, gap=GAP, fingers=1):
@@ -170,69 +165,9 @@ def place(cell, x, y, entries, gap=GAP, fingers=1):
 
     With two fingers a unit's two gates share one drain region, which halves its drain junction.
     """
-    placed = {}
-    for entry in entries:
-        if isinstance(entry, tuple):
-            name, device, w, l = entry
-            unit = units.mos(cell, device, w / fingers, l, fingers, x=x, y=y, drain_bus="full")
-        else:
-            name = entry
-            device, w, l = UNITS[name][:3]
-            unit = units.mos(cell, device, w / fingers, l, fingers, x=x, y=y, drain_bus="local")
-        placed[name] = unit
-        x = unit.diffusion.x1 + gap
-    return placed
-
-
-def bridge(cell, left, right, which):
-    """Join the gate bars (m1), source buses (m1) or drain buses (m2) of two neighbours."""
-    a, b = getattr(left, which), getattr(right, which)
-    units.rect(cell, a.layer, a.x1 - 0.1, max(a.y0, b.y0), b.x0 + 0.1, min(a.y1, b.y1))
-
-
-def tie_dummy(cell, unit, strip):
-    """Short a dummy's gate and drain to its source, and the source to the tap strip below."""
-    x = units.snap(unit.diffusion.x0 + units.SD / 2)
-    units.rect(cell, "m1", x - 0.13, unit.drain.cy, x + 0.13, unit.gate.y0 + 0.05)
-    units.via(cell, "m1", "m2", x, unit.drain.cy)
-    tie_source(cell, unit, strip)
-
-
-def diode(cell, unit):
-    """Join a unit's drain to its gate over its drain region."""
-    x = drain_x(unit)
-    units.via(cell, "m1", "m2", x, unit.gate.cy)
-    units.wire(cell, "m2", [(x, unit.drain.cy), (x, unit.gate.cy)], STUB)
-
-
-def tie_source(cell, unit, strip):
-    """Join a source bus to the tap strip below it."""
-    units.rect(cell, "m1", unit.source.x0, strip.y1 - 0.05, unit.source.x1, unit.source.y0 + 0.05)
-
-
-def left_x(unit):
-    return unit.diffusion.x0 + 0.16
-
-
-def drain_x(unit):
-    """Centre of the last drain region (a one-finger unit's right end)."""
-    return units.snap(unit.drain.x1 - 0.16)
-
-
-def gate_x(cell, unit):
-    """Stub position for a gate; short units get it beside them on an extended bar."""
-    if unit.diffusion.x1 - unit.diffusion.x0 >= 1.0:
-        return left_x(unit)
-    x = units.snap(unit.diffusion.x0 - 0.2)
-    units.rect(cell, "m1", x - 0.16, unit.gate.y0, unit.gate.x0 + 0.05, unit.gate.y1)
-    return x
-
-
-def strip_under(cell, kind, group, y, margin=0.2):
-    """A tap strip below a row, its m1 0.25 under the source buses."""
-    x0 = min(unit.diffusion.x0 for unit in group) - margin
-    x1 = max(unit.diffusion.x1 for unit in group) + margin
-    return units.tap(cell, kind, x0, y - 1.105, x1 - x0)
+    resolved = [(name, device, w / fingers, l, fingers) for name, device, w, l in
+                (entry if isinstance(entry, tuple) else (entry, *UNITS[entry][:3]) for entry in entries)]
+    return rows.place(cell, x, y, resolved, gap)
 
 
 def middle_x(unit):
@@ -259,13 +194,6 @@ def wire_row(cell, router, row, strip, rail, below, above, gate_pins=True):
             router.pin(drain, unit.drain, above, drain_x(unit))
 
 
-def well_over(cell, group, strip):
-    """One n-well over a row of pfets and its tap strip, so the units' wells never stand apart."""
-    x0 = min(min(unit.well.x0 for unit in group), strip.x0 - 0.2)
-    x1 = max(max(unit.well.x1 for unit in group), strip.x1 + 0.2)
-    units.rect(cell, "nwell", x0, strip.y0 - 0.4, x1, max(unit.well.y1 for unit in group))
-
-
 def sources_off_rail(entries, rail):
     """Source nets of a row's units that are not its rail: they come down into the channel below."""
     return {UNITS[entry][5] for entry in entries
@@ -287,10 +215,6 @@ def row(cell, router, y, groups, below, above, gate_pins=True):
     wire_row(cell, router, placed, strip, "VDD" if pfet else "VSS", below, above, gate_pins)
     top = max(unit.diffusion.y1 for unit in everything)
     return placed, strip, top + 0.85
-
-
-def entries_of(groups):
-    return [entry for _, entries, *_ in groups for entry in entries]
 
 
 def draw():

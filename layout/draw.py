@@ -15,6 +15,9 @@ BLOCKS = {
     "lintrel_csa": "csa",
     "lintrel_gain": "gain",
     "lintrel_disc": "disc",
+    "lintrel_sf": "sf",
+    "lintrel_replica": "replica",
+    "lintrel_channel": "channel",
 }
 
 # drawing order and colours of the plot, bottom layer first
@@ -29,6 +32,7 @@ PLOT_LAYERS = [
     ((70, 20), "#2eb8b8", 0.30),
     ((89, 44), "#1f5f5f", 0.40),
     ((71, 20), "#b83290", 0.30),
+    ((72, 20), "#e0a000", 0.40),
 ]
 
 

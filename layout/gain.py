@@ -3,177 +3,15 @@
 import gdstk
 
 import units
+from rows import (ROW_MARGIN, STUB, Router, after, chain, diode, gate_x, left_x, place, right_x,
+                  span, strip_under, tie_dummy, tie_source)
 
-GAP = 0.4
 SWITCH_GAP = 0.7
-GROUP_GAP = 1.2
-PITCH = 0.85
-STUB = 0.2
-TRACK = 0.5
-SPINE = 0.5
-# last track of a channel to the next row's diffusion, clear of its tap strip
-ROW_MARGIN = 1.3
-
-
-class Router:
-    """Stubs on m2 from device pins to m3 tracks in channels, m4 spines between channels."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.channels = {}
-        self.requests = []
-        self.spines = {}
-        self.spine_ends = {}
-        self.spans = {}
-        self.stubs = []
-        self.reach = {}
-
-    def channel(self, name, nets, y_bottom):
-        """Give each net a track from y_bottom up (None leaves a track empty); returns the next row's y."""
-        self.channels[name] = {net: y_bottom + 0.4 + i * PITCH for i, net in enumerate(nets) if net}
-        return y_bottom + 0.4 + (len(nets) - 1) * PITCH + ROW_MARGIN + 0.4
-
-    def track(self, channel, net):
-        return self.channels[channel][net]
-
-    def pin(self, net, shape, channel, x):
-        """Join a pin (an m1 or m2 Shape) at x to the net's track in a channel."""
-        self.requests.append((net, shape, channel, units.snap(x)))
-
-    def spine(self, net, x):
-        self.spines[net] = units.snap(x)
-
-    def extend(self, channel, net, x):
-        """Run a net's track in a channel out to x as well (a port at the block's edge)."""
-        self.reach[(channel, net)] = units.snap(x)
-
-    def draw(self):
-        cell = self.cell
-        extents = {}
-        for net, shape, channel, x in self.requests:
-            y_pin = shape.cy
-            if shape.layer == "m1":
-                units.via(cell, "m1", "m2", x, y_pin)
-            y_track = self.track(channel, net)
-            units.wire(cell, "m2", [(x, y_pin), (x, y_track)], STUB)
-            units.via(cell, "m2", "m3", x, y_track)
-            self.stubs.append((net, x, min(y_pin, y_track), max(y_pin, y_track)))
-            extents.setdefault((channel, net), []).append(x)
-
-        # spines join a net's tracks in every channel it uses
-        heights = {}
-        for (channel, net), xs in extents.items():
-            y_track = self.track(channel, net)
-            if (channel, net) in self.reach:
-                xs = xs + [self.reach[(channel, net)]]
-            if net in self.spines:
-                xs = xs + [self.spines[net]]
-                units.via(cell, "m3", "m4", self.spines[net], y_track)
-                heights.setdefault(net, []).append(y_track)
-            units.wire(cell, "m3", [(min(xs) - 0.1, y_track), (max(xs) + 0.1, y_track)], TRACK)
-            self.spans[(channel, net)] = (min(xs), max(xs), y_track)
-        for net, x in self.spines.items():
-            ys = heights.get(net, []) + self.spine_ends.get(net, [])
-            if len(ys) > 1:
-                units.wire(cell, "m4", [(x, min(ys)), (x, max(ys))], SPINE)
-        self._check()
-
-    def _check(self):
-        """Refuse stubs of two nets that would touch on m2 (a drawing slip)."""
-        for i, (net_a, x_a, lo_a, hi_a) in enumerate(self.stubs):
-            for net_b, x_b, lo_b, hi_b in self.stubs[i + 1:]:
-                if net_a != net_b and abs(x_a - x_b) < 0.6 and lo_a < hi_b + 0.5 and lo_b < hi_a + 0.5:
-                    raise RuntimeError(f"stubs of {net_a} and {net_b} meet near x={x_a}")
-        spines = sorted(self.spines.values())
-        for a, b in zip(spines, spines[1:]):
-            if b - a < 0.9:
-                raise RuntimeError(f"spines at {a} and {b} are too close")
-
-
-def place(cell, x, y, entries, gap=GAP):
-    """Place units left to right from x; an entry is (name, device, w, l) or (.., fingers).
-
-    Dummies (dn*, dp*) keep the full drain bus, which tie_dummy needs; the
-    others get a local one, for less capacitance on their drains.
-    """
-    placed = {}
-    for name, device, w, l, *fingers in entries:
-        bus = "full" if name[:2] in ("dn", "dp") else "local"
-        unit = units.mos(cell, device, w, l, fingers[0] if fingers else 1, x=x, y=y, drain_bus=bus)
-        placed[name] = unit
-        x = unit.diffusion.x1 + gap
-    return placed
-
-
-def after(placed, gap=GROUP_GAP):
-    return max(unit.diffusion.x1 for unit in placed.values()) + gap
-
-
-def bridge(cell, left, right, which):
-    """Join the gate bars (m1), source buses (m1) or drain buses (m2) of two neighbours."""
-    a, b = getattr(left, which), getattr(right, which)
-    units.rect(cell, a.layer, a.x1 - 0.1, max(a.y0, b.y0), b.x0 + 0.1, min(a.y1, b.y1))
-
-
-def chain(cell, placed, names, which):
-    for left, right in zip(names, names[1:]):
-        bridge(cell, placed[left], placed[right], which)
-
-
-def tie_dummy(cell, unit):
-    """Short a dummy's gate and drain to its source on its left source region."""
-    x = units.snap(unit.diffusion.x0 + units.SD / 2)
-    units.rect(cell, "m1", x - 0.13, unit.drain.cy, x + 0.13, unit.gate.y0 + 0.05)
-    units.via(cell, "m1", "m2", x, unit.drain.cy)
-
-
-def diode(cell, unit):
-    """Join a unit's drain to its gate over its drain region."""
-    x = unit.diffusion.x1 - 0.16
-    units.via(cell, "m1", "m2", x, unit.gate.cy)
-    units.wire(cell, "m2", [(x, unit.drain.cy), (x, unit.gate.cy)], STUB)
-
-
-def tie_source(cell, unit, strip):
-    """Join a source bus to the tap strip below it."""
-    units.rect(cell, "m1", unit.source.x0, strip.y1 - 0.05, unit.source.x1, unit.source.y0 + 0.05)
 
 
 def tie_gate_up(cell, unit, strip):
     """Join a gate bar to the tap strip above it, at the unit's left end."""
     units.rect(cell, "m1", unit.gate.x0, unit.gate.y1 - 0.05, unit.gate.x0 + 0.3, strip.y0 + 0.1)
-
-
-def left_x(unit):
-    return unit.diffusion.x0 + 0.16
-
-
-def right_x(unit):
-    return unit.diffusion.x1 - 0.16
-
-
-def drain_x(unit):
-    return unit.drain.cx
-
-
-def gate_x(cell, unit):
-    """Stub position for a gate; short units get it beside them on an extended bar."""
-    if unit.diffusion.x1 - unit.diffusion.x0 >= 1.0:
-        return left_x(unit)
-    x = units.snap(unit.diffusion.x0 - 0.2)
-    units.rect(cell, "m1", x - 0.16, unit.gate.y0, unit.gate.x0 + 0.05, unit.gate.y1)
-    return x
-
-
-def span(group, margin):
-    return (min(unit.diffusion.x0 for unit in group) - margin,
-            max(unit.diffusion.x1 for unit in group) + margin)
-
-
-def strip_under(cell, kind, group, y, margin=0.2):
-    """A tap strip below a row, its m1 0.25 under the source buses."""
-    x0, x1 = span(group, margin)
-    return units.tap(cell, kind, x0, y - 1.105, x1 - x0)
 
 
 def draw():
@@ -303,9 +141,9 @@ def draw():
     router.pin("tail", row_pair["xmi_p1"].source, "c3", left_x(row_pair["xmi_p1"]))
     for name in ("xmi_p1", "xmi_p2"):
         router.pin("VREF", row_pair[name].gate, "c2", left_x(row_pair[name]))
-        router.pin("fold_l", row_pair[name].drain, "c2", drain_x(row_pair[name]))
+        router.pin("fold_l", row_pair[name].drain, "c2", row_pair[name].drain.cx)
     router.pin("x", row_pair["xmi_m1"].gate, "c2", left_x(row_pair["xmi_m1"]))
-    router.pin("fold_r", row_pair["xmi_m2"].drain, "c2", drain_x(row_pair["xmi_m2"]))
+    router.pin("fold_r", row_pair["xmi_m2"].drain, "c2", row_pair["xmi_m2"].drain.cx)
 
     # top source wiring: lower row drains up, upper row drains down, into the shared channel
     for row, strip in ((row_lower, vdd_lower), (row_upper, vdd_upper)):
@@ -314,7 +152,7 @@ def draw():
     for name in ("dp1", "dp2", "dp3", "dp4", "dp5"):
         tie_dummy(cell, row_lower.get(name) or row_upper[name])
     chain(cell, row_lower, lower[1:-1], "gate")
-    diode(cell, row_lower["xmp_pb"])
+    diode(cell, row_lower["xmp_pb"], right_x(row_lower["xmp_pb"]))
     router.pin("pbias", row_lower["xmp_pb"].gate, "s", left_x(row_lower["xmp_pb"]))
     for name in lower[1:-1]:
         if name != "xmp_pb":
@@ -354,7 +192,7 @@ def draw():
     for unit in mirror.values():
         tie_source(cell, unit, vss_out)
     chain(cell, mirror, ["xmm_r", "xmm_l"], "gate")
-    diode(cell, mirror["xmm_l"])
+    diode(cell, mirror["xmm_l"], right_x(mirror["xmm_l"]))
     router.pin("mir", mirror["xmm_l"].gate, "c4", left_x(mirror["xmm_l"]))
     router.pin("OUT2", mirror["xmm_r"].drain, "c4", right_x(mirror["xmm_r"]))
     router.pin("enb", mirror["xsw_mir"].gate, "c4", gate_x(cell, mirror["xsw_mir"]))
@@ -365,7 +203,7 @@ def draw():
     router.pin("EN", right_std["xinv_p"].gate, "c4", gate_x(cell, right_std["xinv_p"]))
     for name, net in (("xinv_p", "enb"), ("xsw_pin", "IBGAIN"), ("xsw_pb", "pbias"), ("xsw_pc", "pcasc")):
         router.pin(net, right_std[name].drain, "c4", right_x(right_std[name]))
-    diode(cell, pcasc_diode["xmp_pc"])
+    diode(cell, pcasc_diode["xmp_pc"], right_x(pcasc_diode["xmp_pc"]))
     router.pin("pcasc", pcasc_diode["xmp_pc"].gate, "c4", left_x(pcasc_diode["xmp_pc"]))
     # VDD: m1 up the right edge joins every n tap, which leaves Mfb2's side of the block free
     x_end = vdd_right.x1 + 0.6

@@ -333,3 +333,15 @@ def mim(cell, w, l, x=0.0, y=0.0):
     bottom = rect(cell, "m2", xs[0] - 0.085, tab_y - 0.185, x + w + 0.14, tab_y + 0.185)
     bottom_m3 = Shape("m3", snap(x - 0.14), snap(y - 1.0), snap(x + 0.46), snap(y - 0.3))
     return Mim(top, bottom, bottom_m3, (capm.x0 - 0.14, y - 1.0, capm.x1 + 0.14, capm.y1 + 0.14))
+
+
+def pad(cell, layer, x0, y0, x1, y1, text):
+    """Draw a port as a labelled metal rectangle, its pin shape the same size.
+
+    Put it on the cell's outline, so the level above can reach it from outside.
+    """
+    shape = rect(cell, layer, x0, y0, x1, y1)
+    number, datatype = PIN_LAYERS[layer]
+    cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), layer=number, datatype=datatype))
+    cell.add(gdstk.Label(text, (shape.cx, shape.cy), layer=number, texttype=datatype))
+    return shape

@@ -6,9 +6,4 @@ xgain outsf out2 VREF vfb2 IBGAIN EN VDD VSS lintrel_gain
 xrep VREF vfb2 IREP EN VDD VSS lintrel_replica
 xdisc out2 VTH HIT IBDISC EN VDD VSS lintrel_disc
 
-* wire load estimates between blocks, until the channel is extracted whole
-cw_out1 out1 VSS 3f
-cw_outsf outsf VSS 3f
-cw_out2 out2 VSS 3f
-cw_vfb2 vfb2 VSS 2f
 .ends lintrel_channel

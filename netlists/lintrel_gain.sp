@@ -21,11 +21,11 @@ xsw_x x EN VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 xsw_out OUT2 EN VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nfet bias units
-* w=1 l=2 at 0.35 uA [gmid nfet_01v8 L=2 gm/ID=18..20]: long for matching and output
+* w=1 l=2 at 0.4 uA [gmid nfet_01v8 L=2 gm/ID=18..20]: long for matching and output
 * resistance; VGS 0.62 V leaves the tail 0.1 V above Vdsat
-* pin diode, 0.35 uA
+* pin diode, 0.4 uA
 xmn_pin IBGAIN nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail, 8 units: 2.8 uA, 1.4 uA a side for gm 32 uS
+* tail, 8 units: 3.2 uA, 1.6 uA a side for gm 36 uS
 xmn_t1 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_t2 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_t3 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,7 +34,7 @@ xmn_t5 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xmn_t6 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_t7 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_t8 tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pbias branch sink, 0.35 uA
+* pbias branch sink, 0.4 uA
 xmn_pb pbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pcasc branch sink: l=4 gives about half a unit [gmid nfet_01v8 L=4 gm/ID=18..20]
 xmn_pc pcasc nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

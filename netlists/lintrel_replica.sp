@@ -38,9 +38,4 @@ xms10 s9 ndiv VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 * VFB2 filter, one MIM unit to VREF
 * holds VSG when VREF moves and damps the kick of Mfb2's gate capacitance
 xcfb VFB2 VREF sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-
-* wire load estimates
-cw_ndiv ndiv VSS 3f
-cw_enb enb VSS 2f
-cw_s1 s1 VSS 2f
 .ends lintrel_replica

@@ -24,16 +24,15 @@ xmp_src8 OUTSF pbias_sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0
 xmp_src9 OUTSF pbias_sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_src10 OUTSF pbias_sf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* follower in its own n-well, body on source
+* follower in its own n-well, body on source; four units of w=2, drawn as one device of four fingers
 * lvt near gm/ID 14 keeps VSG near 0.43 V, so OUTSF clears VDD at 1.62 V [gmid pfet_01v8_lvt L=0.5 gm/ID=14]
-xmsf VSS OUT1 OUTSF OUTSF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsf1 VSS OUT1 OUTSF OUTSF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsf2 VSS OUT1 OUTSF OUTSF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsf3 VSS OUT1 OUTSF OUTSF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsf4 VSS OUT1 OUTSF OUTSF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down pulls
 xmn_off IBSF enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_off pbias_sf EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_outsf_off OUTSF enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire load estimates
-cw_pbias_sf pbias_sf VSS 3f
-cw_enb enb VSS 2f
 .ends lintrel_sf

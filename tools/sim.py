@@ -188,7 +188,7 @@ def main(argv=None) -> int:
         rc = signoff_sim(["pulse"], out, [corner], at, schematic=a.what == "sim")
         if rc != 0:
             return rc
-        netlist = "schematic" if a.what == "sim" else "drawn blocks extracted"
+        netlist = "schematic" if a.what == "sim" else "channel extracted"
         t = f"pulse, {corner}" + (f", {temp:g} C" if temp is not None else "") + \
             f", Q = {q * 1e15:g} fC, leak = {leak * 1e9:g} nA ({netlist})"
         plot_pulse(ROOT / out, ROOT / out / "pulse.png", t)

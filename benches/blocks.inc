@@ -1,0 +1,21 @@
+* Lintrel blocks wired as the channel, on its bench
+.include sensor.inc
+.include ../netlists/lintrel_csa.sp
+.include ../netlists/lintrel_sf.sp
+.include ../netlists/lintrel_gain.sp
+.include ../netlists/lintrel_replica.sp
+.include ../netlists/lintrel_disc.sp
+
+* The channel's wiring, copied under another name. The benches that read a
+* block's inner node or device by name include this file in place of
+* channel.inc, because the channel's flat extraction renames both; signoff
+* still hands them each block's own extraction.
+.subckt lintrel_blocks IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC EN VDD VSS
+xcsa IN out1 VKRUM IBCSA IFF EN VDD VSS lintrel_csa
+xsf out1 outsf IBSF EN VDD VSS lintrel_sf
+xgain outsf out2 VREF vfb2 IBGAIN EN VDD VSS lintrel_gain
+xrep VREF vfb2 IREP EN VDD VSS lintrel_replica
+xdisc out2 VTH HIT IBDISC EN VDD VSS lintrel_disc
+.ends lintrel_blocks
+
+xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc en vdd 0 lintrel_blocks

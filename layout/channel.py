@@ -1,0 +1,435 @@
+"""Lintrel channel layout."""
+
+import importlib
+
+import gdstk
+
+import units
+
+METAL_LAYERS = ("m1", "m2", "m3", "m4", "m5")
+DRAWING = {"m1": (68, 20), "m2": (69, 20), "m3": (70, 20), "m4": (71, 20), "m5": (72, 20)}
+SPACE = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3, "m5": 1.6}
+PIN_LAYER = {68: "m1", 69: "m2", 70: "m3", 71: "m4"}
+
+# a MIM's bottom plate keeps unrelated m3 this far from its capm
+CAPM = (89, 44)
+CAPM_SPACE = 1.4
+
+# via4: the cut, and its pads on m4 and m5
+VIA4 = (71, 44)
+VIA4_CUT = 0.8
+VIA4_M4 = 1.18
+VIA4_M5 = 1.42
+M5_WIDTH = 1.6
+
+TRACK = 0.4
+TRACK_PITCH = 1.3
+POWER_TRACK = 2.0
+STUB = 0.4
+BLOCK_GAP = 8.0
+OUT2_GAP = 3.0
+OUTSF_CLEAR = 4.0
+
+# the replica's origin from the gain stage's: xmrep level with Mfb2 and as close as the
+# wells allow (their well edges can't merge, because the gain stage's steps in at Mfb2)
+REPLICA_OFFSET = (-64.36, 26.05)
+BUS_GAP = 3.0
+PIN_Y = -6.0
+
+# channel ports at the bottom edge, in bus order from the blocks out
+PINS = ["VSS", "VDD", "EN", "VTH", "IBDISC", "VREF", "IREP", "IBGAIN", "IBSF",
+        "IFF", "IBCSA", "VKRUM", "HIT"]
+
+# each block's ports, to the channel's nets
+NETS = {
+    "lintrel_csa": {"IN": "IN", "OUT1": "out1", "VKRUM": "VKRUM", "IBCSA": "IBCSA",
+                    "IFF": "IFF", "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_sf": {"OUT1": "out1", "OUTSF": "outsf", "IBSF": "IBSF", "EN": "EN",
+                   "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_gain": {"OUTSF": "outsf", "OUT2": "out2", "VREF": "VREF", "VFB2": "vfb2",
+                     "IBGAIN": "IBGAIN", "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_replica": {"VREF": "VREF", "VFB2": "vfb2", "IREP": "IREP", "EN": "EN",
+                        "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_disc": {"OUT2": "out2", "VTH": "VTH", "HIT": "HIT", "IBDISC": "IBDISC",
+                     "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
+}
+
+MODULES = {"lintrel_csa": "csa", "lintrel_sf": "sf", "lintrel_gain": "gain",
+           "lintrel_replica": "replica", "lintrel_disc": "disc"}
+
+
+def touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def near(a, b, space):
+    return (a[0] < b[2] + space and b[0] < a[2] + space
+            and a[1] < b[3] + space and b[1] < a[3] + space)
+
+
+def connected(boxes, seeds):
+    """Every box joined to the seeds through boxes that touch on the same layer."""
+    found = list(seeds)
+    rest = [box for box in boxes if box not in seeds]
+    grew = True
+    while grew:
+        grew = False
+        for box in list(rest):
+            if any(touch(box, other) for other in found):
+                found.append(box)
+                rest.remove(box)
+                grew = True
+    return found
+
+
+class Placed:
+    """A block cell placed at an offset, with its ports and metal as boxes in channel coordinates."""
+
+    def __init__(self, cell, dx, dy):
+        self.cell = cell
+        self.name = cell.name
+        self.dx, self.dy = dx, dy
+        flat = cell.copy(cell.name + "_flat").flatten()
+        self.metal = {layer: [] for layer in METAL_LAYERS}
+        self.capm = [tuple(v for point in polygon.bounding_box() for v in point) for polygon in flat.polygons
+                     if (polygon.layer, polygon.datatype) == CAPM]
+        self.capm = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy) for x0, y0, x1, y1 in self.capm]
+        for polygon in flat.polygons:
+            for layer, key in DRAWING.items():
+                if (polygon.layer, polygon.datatype) == key:
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    self.metal[layer].append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        self.ports = {}
+        self.joined = {}
+        for text in cell.labels:
+            layer = PIN_LAYER.get(text.layer)
+            if layer is None:
+                continue
+            x, y = text.origin[0] + dx, text.origin[1] + dy
+            boxes = [box for box in self.metal[layer] if box[0] <= x <= box[2] and box[1] <= y <= box[3]]
+            if not boxes:
+                raise RuntimeError(f"{self.name}: port {text.text} has no {layer} under its label")
+            self.ports[text.text] = (layer, boxes, (x, y))
+            self.joined[text.text] = connected(self.metal[layer], boxes)
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.box = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+    def port(self, name):
+        if name not in self.ports:
+            raise RuntimeError(f"{self.name}: no port {name} (has {', '.join(sorted(self.ports))})")
+        return self.ports[name]
+
+
+def pads(bottom, top, x, y):
+    """The metal pads of a via stack from `bottom` up to `top` (m5 included), as (layer, box)."""
+    found = []
+    upper = min(top, "m4", key=METAL_LAYERS.index)
+    if METAL_LAYERS.index(upper) > METAL_LAYERS.index(bottom):
+        probe = gdstk.Cell("probe")
+        units.via(probe, bottom, upper, x, y)
+        for polygon in probe.polygons:
+            for layer, key in DRAWING.items():
+                if (polygon.layer, polygon.datatype) == key:
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    found.append((layer, (x0, y0, x1, y1)))
+    if top == "m5":
+        found.append(("m4", square(x, y, VIA4_M4)))
+        found.append(("m5", square(x, y, VIA4_M5)))
+    return found
+
+
+def square(x, y, size):
+    half = size / 2
+    return (units.snap(x - half), units.snap(y - half), units.snap(x + half), units.snap(y + half))
+
+
+def hbox(x_a, x_b, y, width):
+    half = width / 2
+    return (units.snap(min(x_a, x_b) - half), units.snap(y - half),
+            units.snap(max(x_a, x_b) + half), units.snap(y + half))
+
+
+def vbox(x, y_a, y_b, width):
+    half = width / 2
+    return (units.snap(x - half), units.snap(min(y_a, y_b) - half),
+            units.snap(x + half), units.snap(max(y_a, y_b) + half))
+
+
+class Board:
+    """The channel's own wiring, checked against every block's metal and itself as it is drawn."""
+
+    def __init__(self, cell, blocks):
+        self.cell = cell
+        self.blocks = blocks
+        self.own = {layer: [] for layer in METAL_LAYERS}
+
+    def clashes(self, layer, box, net, allowed=()):
+        space = SPACE[layer]
+        found = [(block.name, other) for block in self.blocks for other in block.metal[layer]
+                 if other not in allowed and near(box, other, space)]
+        found += [(other_net, other) for other, other_net in self.own[layer]
+                  if other_net != net and near(box, other, space)]
+        if layer == "m3":
+            found += [(block.name + " capm", other) for block in self.blocks for other in block.capm
+                      if near(box, other, CAPM_SPACE)]
+        return found
+
+    def fits(self, route, net, allowed=()):
+        return not any(self.clashes(layer, box, net, allowed) for layer, box in expand(route))
+
+    def draw(self, route, net, allowed=()):
+        for layer, box in expand(route):
+            found = self.clashes(layer, box, net, allowed)
+            if found:
+                raise RuntimeError(f"{net}: {layer} {box} too close to {found[:2]}")
+        for piece in route:
+            if piece[0] == "via":
+                _, bottom, top, x, y = piece
+                upper = min(top, "m4", key=METAL_LAYERS.index)
+                if METAL_LAYERS.index(upper) > METAL_LAYERS.index(bottom):
+                    units.via(self.cell, bottom, upper, x, y)
+                if top == "m5":
+                    self.cell.add(gdstk.rectangle(*pairs(square(x, y, VIA4_CUT)), layer=VIA4[0], datatype=VIA4[1]))
+                    for layer, size in (("m4", VIA4_M4), ("m5", VIA4_M5)):
+                        self.cell.add(gdstk.rectangle(*pairs(square(x, y, size)),
+                                                      layer=DRAWING[layer][0], datatype=DRAWING[layer][1]))
+            else:
+                _, layer, box = piece
+                self.cell.add(gdstk.rectangle(*pairs(box), layer=DRAWING[layer][0], datatype=DRAWING[layer][1]))
+        for layer, box in expand(route):
+            self.own[layer].append((box, net))
+
+
+def pairs(box):
+    return (box[0], box[1]), (box[2], box[3])
+
+
+def expand(route):
+    """Every metal box of a route: its rectangles and its via pads."""
+    boxes = []
+    for piece in route:
+        if piece[0] == "via":
+            _, bottom, top, x, y = piece
+            boxes += pads(bottom, top, x, y)
+        else:
+            boxes.append((piece[1], piece[2]))
+    return boxes
+
+
+class Bus:
+    """Vertical m4 tracks left of the blocks, one a net; ports reach them on m3 or m5."""
+
+    def __init__(self, board, right, nets):
+        self.board = board
+        self.x = {}
+        self.ends = {}
+        x = right
+        for net in nets:
+            width = self.width(net)
+            x -= width / 2
+            self.x[net] = units.snap(x)
+            x -= width / 2 + TRACK_PITCH - TRACK
+        self.left = x
+
+    @staticmethod
+    def width(net):
+        return POWER_TRACK if net in ("VDD", "VSS") else TRACK
+
+    def tap(self, net, y, layer):
+        """A via from `layer` onto the net's track at y; the track itself is drawn by `finish`."""
+        top = "m5" if layer == "m5" else "m4"
+        bottom = "m4" if layer == "m5" else layer
+        self.board.draw([("via", bottom, top, self.x[net], y)], net)
+        self.ends.setdefault(net, []).append(y)
+
+    def finish(self, pins):
+        for net, taps in self.ends.items():
+            ys = taps + ([PIN_Y] if net in pins else [])
+            x = self.x[net]
+            self.board.draw([("rect", "m4", vbox(x, min(ys), max(ys), self.width(net)))], net)
+            if net in pins:
+                units.label(self.board.cell, "m4", x, PIN_Y, net)
+
+
+def exit_port(board, bus, block, port, net):
+    """Run a port to its bus track: straight out on its own metal if it can, else by a short drop."""
+    layer, boxes, _ = block.port(port)
+    joined = block.joined[port]
+    box = min(boxes, key=lambda b: b[0])
+    y = units.snap((box[1] + box[3]) / 2)
+    track = bus.x[net]
+
+    # m3 port: straight left
+    if layer == "m3":
+        route = [("rect", "m3", hbox(track, box[0] + 0.3, y, STUB))]
+        if board.fits(route + [("via", "m3", "m4", track, y)], net, joined):
+            board.draw(route, net, joined)
+            bus.tap(net, y, "m3")
+            return
+        # bottom pin: down on m4, then left on m3
+        x = units.snap((box[0] + box[2]) / 2)
+        for depth in range(1, 8):
+            y_run = units.snap(block.box[1] - 0.8 * depth)
+            route = [("via", "m3", "m4", x, y), ("rect", "m4", vbox(x, y, y_run, TRACK)),
+                     ("via", "m3", "m4", x, y_run), ("rect", "m3", hbox(track, x, y_run, STUB))]
+            if board.fits(route + [("via", "m3", "m4", track, y_run)], net, joined):
+                board.draw(route, net, joined)
+                bus.tap(net, y_run, "m3")
+                return
+        raise RuntimeError(f"{block.name}.{port}: no way out to the bus")
+
+    if layer != "m1":
+        raise RuntimeError(f"{block.name}.{port}: no way out from {layer}")
+
+    # m1 rail: straight left on m1 to the track
+    route = [("rect", "m1", (track, box[1], box[0] + 0.3, box[3]))]
+    if board.fits(route + [("via", "m1", "m4", track, y)], net, joined):
+        board.draw(route, net, joined)
+        bus.tap(net, y, "m1")
+        return
+
+    # else lifted where the stack and an m3 run left are clear
+    x = units.snap(box[0] + 0.3)
+    while x < box[2] - 0.3:
+        route = [("via", "m1", "m3", x, y), ("rect", "m3", hbox(track, x, y, STUB))]
+        if board.fits(route + [("via", "m3", "m4", track, y)], net, joined):
+            board.draw(route, net, joined)
+            bus.tap(net, y, "m3")
+            return
+        x = units.snap(x + 0.25)
+    raise RuntimeError(f"{block.name}.{port}: no clear place to lift the rail to m3")
+
+
+def lift(board, block, port, net, step=0.1):
+    """A via stack up to m5 on a port: at the first clear point along its shapes, or else
+    at the end of a run on its own metal out to the left. Returns the route and its allowed shapes."""
+    layer, boxes, _ = block.port(port)
+    joined = block.joined[port]
+    for box in boxes:
+        y = units.snap((box[1] + box[3]) / 2)
+        x = units.snap(box[0] + 0.2)
+        while x <= box[2] - 0.2:
+            route = [("via", layer, "m5", x, y)]
+            if board.fits(route, net, joined):
+                return route, (x, y), joined
+            x = units.snap(x + step)
+    box = min(boxes, key=lambda b: b[0])
+    y = units.snap((box[1] + box[3]) / 2)
+    x = units.snap(box[0] - 1.0)
+    while x > block.box[0] - 1.0:
+        route = [("rect", layer, (x, box[1], box[0] + 0.3, box[3])), ("via", layer, "m5", x, y)]
+        if board.fits(route, net, joined):
+            return route, (x, y), joined
+        x = units.snap(x - step)
+    raise RuntimeError(f"{block.name}.{port}: nowhere to lift it to m5")
+
+
+def load(name):
+    module = importlib.import_module(MODULES[name])
+    cell = module.draw()
+    if cell.name != name:
+        raise RuntimeError(f"layout/{MODULES[name]}.py drew {cell.name}, not {name}")
+    return cell
+
+
+def place(cell, blocks, block_cell, x, y):
+    """Place a block with its bounding box's lower-left corner at (x, y)."""
+    (x0, y0), _ = block_cell.bounding_box()
+    dx, dy = units.snap(x - x0), units.snap(y - y0)
+    cell.add(gdstk.Reference(block_cell, (dx, dy)))
+    placed = Placed(block_cell, dx, dy)
+    blocks.append(placed)
+    return placed
+
+
+def offset(cell, blocks, block_cell, anchor, shift):
+    """Place a block with its origin at `shift` from an already placed block's origin."""
+    dx, dy = units.snap(anchor.dx + shift[0]), units.snap(anchor.dy + shift[1])
+    cell.add(gdstk.Reference(block_cell, (dx, dy)))
+    placed = Placed(block_cell, dx, dy)
+    blocks.append(placed)
+    return placed
+
+
+def draw():
+    cells = {name: load(name) for name in MODULES}
+    cell = gdstk.Cell("lintrel_channel")
+    blocks = []
+
+    # gain stage at the bottom, the replica on its left with xmrep level with Mfb2, 2 um apart
+    replica_box = cells["lintrel_replica"].bounding_box()
+    gain = place(cell, blocks, cells["lintrel_gain"], -REPLICA_OFFSET[0] - replica_box[0][0], 0.0)
+    replica = offset(cell, blocks, cells["lintrel_replica"], gain, REPLICA_OFFSET)
+
+    # discriminator right over the gain stage, so OUT2 stays short; then follower and preamplifier
+    disc = place(cell, blocks, cells["lintrel_disc"], gain.box[0], max(gain.box[3], replica.box[3]) + OUT2_GAP)
+    sf_box = cells["lintrel_sf"].bounding_box()
+    sf = place(cell, blocks, cells["lintrel_sf"], gain.box[0] - OUTSF_CLEAR - (sf_box[1][0] - sf_box[0][0]),
+               disc.box[3] + BLOCK_GAP)
+    csa = place(cell, blocks, cells["lintrel_csa"], min(replica.box[0], sf.box[0]), sf.box[3] + BLOCK_GAP)
+    board = Board(cell, blocks)
+    bus = Bus(board, min(block.box[0] for block in blocks) - BUS_GAP, ["out1"] + PINS)
+
+    # VREF: the two tracks meet across the abutment, and run down the gap and under the replica to the bus
+    _, rep_boxes, _ = replica.port("VREF")
+    _, gain_boxes, (_, y_vref) = gain.port("VREF")
+    y_vref = units.snap(y_vref)
+    x_rep = max(b[2] for b in rep_boxes)
+    x_gain = min(b[0] for b in gain_boxes)
+    x_gap = units.snap((x_rep + x_gain) / 2)
+    y_under = units.snap(replica.box[1] - 1.5)
+    route = [("rect", "m3", hbox(x_rep - 0.3, x_gain + 0.3, y_vref, STUB)),
+             ("via", "m3", "m4", x_gap, y_vref),
+             ("rect", "m4", vbox(x_gap, y_vref, y_under, TRACK)),
+             ("via", "m3", "m4", x_gap, y_under),
+             ("rect", "m3", hbox(bus.x["VREF"], x_gap, y_under, STUB))]
+    board.draw(route, "VREF", replica.joined["VREF"] + gain.joined["VREF"])
+    bus.tap("VREF", y_under, "m3")
+
+    # VFB2: up the gap from the replica's track to the gain stage's
+    _, rep_boxes, (_, y_rep) = replica.port("VFB2")
+    _, gain_boxes, (_, y_gain) = gain.port("VFB2")
+    y_rep, y_gain = units.snap(y_rep), units.snap(y_gain)
+    x_rep = max(b[2] for b in rep_boxes)
+    x_gain = min(b[0] for b in gain_boxes)
+    route = [("rect", "m3", hbox(x_rep - 0.3, x_gap, y_rep, STUB)),
+             ("via", "m3", "m4", x_gap, y_rep),
+             ("rect", "m4", vbox(x_gap, y_rep, y_gain, TRACK)),
+             ("via", "m3", "m4", x_gap, y_gain),
+             ("rect", "m3", hbox(x_gap, x_gain + 0.3, y_gain, STUB))]
+    board.draw(route, "vfb2", replica.joined["VFB2"] + gain.joined["VFB2"])
+
+    # OUT2 up on m5 from the gain stage into the discriminator
+    low, (x_low, y_low), low_allowed = lift(board, gain, "OUT2", "out2")
+    high, (x_high, y_high), high_allowed = lift(board, disc, "OUT2", "out2")
+    route = low + high + [("rect", "m5", vbox(x_low, y_low, y_high, M5_WIDTH)),
+                          ("rect", "m5", hbox(x_low, x_high, y_high, M5_WIDTH))]
+    board.draw(route, "out2", low_allowed + high_allowed)
+
+    # OUTSF from the follower's right-hand pin down on m5 to the gain stage's input
+    _, sf_boxes, (_, sf_outsf_y) = sf.port("OUTSF")
+    landing, (x_in, y_in), allowed = lift(board, gain, "OUTSF", "outsf")
+    x_out = units.snap(max(b[2] for b in sf_boxes) + 2.0)
+    y_out = units.snap(sf_outsf_y)
+    route = landing + [("rect", "m3", hbox(max(b[2] for b in sf_boxes) - 0.3, x_out, y_out, STUB)),
+                       ("via", "m3", "m5", x_out, y_out),
+                       ("rect", "m5", vbox(x_out, y_out, y_in, M5_WIDTH)),
+                       ("rect", "m5", hbox(x_out, x_in, y_in, M5_WIDTH))]
+    board.draw(route, "outsf", allowed + sf.joined["OUTSF"])
+
+    # every other port to its bus track, rails first so that pins step round their taps
+    done = {("lintrel_replica", "VFB2"), ("lintrel_gain", "VFB2"), ("lintrel_replica", "VREF"),
+            ("lintrel_gain", "VREF"),
+            ("lintrel_sf", "OUTSF"), ("lintrel_gain", "OUTSF"), ("lintrel_gain", "OUT2"),
+            ("lintrel_disc", "OUT2"), ("lintrel_csa", "IN")}
+    for rails in (True, False):
+        for block in blocks:
+            for port, net in NETS[block.name].items():
+                if (block.name, port) not in done and (net in ("VDD", "VSS")) == rails:
+                    exit_port(board, bus, block, port, net)
+    bus.finish(PINS)
+
+    # IN stays on its m3 stub at the preamplifier's edge, for the bump above
+    _, _, (x, y) = csa.port("IN")
+    units.label(cell, "m3", x, y, "IN")
+    return cell

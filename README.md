@@ -21,21 +21,31 @@ and MIM capacitors, and there is no logic.
                                       [replica] --VFB2 (gate of Mfb2), from VREF and IREP
 ```
 
+The datasheet, `doc/datasheet.md`, is the user guide: pins, operating conditions,
+results with their sources, and the curves (OUT2 at 1, 4 and 30 fC, gain against
+charge, time over threshold and time walk, recovery, noise, layouts).
+
 ## Results
 
 Run: `signoff run signoff/lintrel.toml` (signoff 1.6c, as `make test` and CI run it) on
 2026-12-23, at every corner of the locked limits file (tt 1.80 V 27 C, ss_cold 1.62 V
 -20 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V -20 C) and with signoff's fixed mismatch seeds.
-The preamplifier, the gain stage and the discriminator are simulated from their
-extracted layouts (Magic, capacitance only). The follower, the replica and the channel
-that wires the five blocks are still schematics with estimated wire loads, so signoff
-marks every channel row "on the schematic". Its last line is **SIGNOFF OPEN**: the only
-failing row is model_peak, whose Verilog-A model is not built, and it stands in
-`signoff/pending`. The three planted circuit faults are caught (3 of 3). Each drawn
-block's own configuration (`signoff/lintrel_csa.toml`, `lintrel_gain.toml`,
-`lintrel_disc.toml`) ends **SIGNOFF PASS**, with zero DRC errors in Magic and in the
-kit's KLayout deck, an LVS match, the extraction, and its block row at every corner; the
-planted layout fault in `lintrel_disc` is caught by LVS.
+Every channel row simulates the channel's own flat extraction (Magic, capacitance only),
+which holds the wiring and coupling between the five blocks. The stability bench and the
+model's fit use each block's own extraction. Its last line is **SIGNOFF PASS**: every row
+of the specification is met at every corner, `model_peak` included, and every project
+row that gates is met. The stretch rows that miss are printed and gate nothing, and each
+stands in `signoff/pending` with its reason. The four planted circuit faults are caught
+(4 of 4), one of them by the model's fitted discharge slope (`iff_divider_1to5`, row
+`model_iff_slope`). Each drawn cell's own configuration (`signoff/lintrel_csa.toml`,
+`_sf`, `_gain`, `_replica`, `_disc` and `_channel`) ends **SIGNOFF PASS**, with zero DRC
+errors in Magic and in the kit's KLayout deck, an LVS match, the extraction, and its own
+row at every corner. The planted layout fault in `lintrel_disc` is caught by LVS.
+
+The release bars were tried as well: `signoff run signoff/lintrel.toml --release` ends
+**SIGNOFF PASS** (29 of 29 gating rows, 4 of 4 faults). The open findings and budgets in
+`signoff/pending` are no rows of signoff's, so they do not stop a release; they are
+listed there with their best figures.
 
 The table is signoff's own (`build/signoff/lintrel/spec/table.md`): the specification's
 rows first, then the project's. A "(stretch)" row prints a figure and gates nothing.
@@ -44,60 +54,64 @@ conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 43.269 | ns | ss_hot leak=0 q=4e-15 | 37.163 | 43.269 | met on the schematic |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 95.493 | mV/fC | ss_hot leak=0 q=2e-15 | 95.493 | 126.76 | met on the schematic |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 196.06 | e | tt, sigma of 100 samples | 196.06 | 196.06 | met on the schematic |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.229 | mV | ss_hot leak=2e-08 q=3e-14 | 0.019 | 0.229 | met on the schematic |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met on the schematic |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 6 | 0 | 0.001 | met on the schematic |
-| Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | 0 | met on the schematic |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 240.11 | e rms | ss_hot leak=0 | 186.34 | 240.11 | met on the schematic |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 213.16 | e rms | tt leak=0 | 213.16 | 213.16 | missed on the schematic (stretch) |
-| Channel power at typical | at most 55 | 50.931 | uW | tt | 50.931 | 50.931 | met on the schematic |
-| Model peak at 4 fC against the extracted transistors | at most 10 |  | % |  |  |  | not measured |
-| 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met on the schematic |
-| 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met on the schematic |
-| No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | 0 | met on the schematic |
-| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 55.326 | deg | ss_hot leak=2e-08 | 55.326 | 59.652 | met on the schematic |
-| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 55.713 | deg | ss_cold | 55.713 | 57.489 | met on the schematic |
-| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 95.621 | mV/fC | ss_hot leak=0 | 95.621 | 130.57 | met on the schematic |
-| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 95.621 | mV/fC | ss_hot leak=0 | 95.621 | 130.57 | met on the schematic |
-| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 108.81 | mV/fC | tt leak=2e-08 sample 14 | 108.81 | 125.79 | met on the schematic |
-| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 1993.4 | e | tt | 1993.4 | 1993.4 | met on the schematic |
-| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 58.432 | ns | ss_hot leak=0 q=8e-15 | 29.98 | 58.432 | met on the schematic |
-| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 1.086 | ns | ss_hot leak=0 q=4e-15 | 0.403 | 1.086 | met on the schematic |
-| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.419 | % | ff_cold leak=0 q=1e-15 | 0.33748 | 1.419 | met on the schematic |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.536 | ns | ss_hot leak=0 q=4e-15 | 35.943 | 41.536 | met |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 93.132 | mV/fC | ss_hot leak=0 q=2e-15 | 93.132 | 123.57 | met |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 207.75 | e | tt, sigma of 100 samples | 207.75 | 207.75 | met |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.25 | mV | ss_hot leak=2e-08 q=3e-14 | 0.033 | 0.25 | met |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_hot leak=2e-08 q=3e-14 | 0 | 0.001 | met |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 22 | 0 | 0.001 | met |
+| Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | 0 | met |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 241.43 | e rms | ss_hot leak=0 | 186.7 | 241.43 | met |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 214.07 | e rms | tt leak=0 | 214.07 | 214.07 | missed (stretch) |
+| Channel power at typical | at most 55 | 52.078 | uW | tt | 52.078 | 52.078 | met |
+| Model peak at 4 fC against the extracted transistors | at most 10 | 2.1507 | % | ss_hot | 0.40978 | 2.1507 | met |
+| 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
+| 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
+| No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | 0 | met |
+| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 54.011 | deg | ss_hot leak=2e-08 | 54.011 | 58.037 | met |
+| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 55.495 | deg | ff_cold | 55.495 | 57.23 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 93.439 | mV/fC | ss_hot leak=0 | 93.439 | 126.97 | met |
+| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 93.439 | mV/fC | ss_hot leak=0 | 93.439 | 126.97 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 106.47 | mV/fC | tt leak=2e-08 sample 26 | 106.47 | 118.73 | met |
+| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 2046.3 | e | tt | 2046.3 | 2046.3 | met |
+| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.933 | ns | ss_hot leak=0 q=8e-15 | 29.64 | 55.933 | met |
+| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.938 | ns | ss_hot leak=0 q=4e-15 | 0.37 | 0.938 | met |
+| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.3293 | % | ff_cold leak=0 q=1e-15 | 0.15153 | 1.3293 | met |
 | Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.647 | nA | tt sample 74 | -46.476 | -14.647 | met |
-| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 5.7218 | us | ss_cold leak=2e-08 | 4.7264 | 5.7218 | met on the schematic (stretch) |
-| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | 3 | met on the schematic (stretch) |
-| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 | 3 | met on the schematic (stretch) |
-| Loop crossover frequencies (printed): preamplifier | at least 1 | 39.075 | MHz | ss_hot leak=0 | 39.075 | 45.017 | met on the schematic (stretch) |
-| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2562 | MHz | ss_hot | 9.2562 | 11.223 | met on the schematic (stretch) |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.068 | mV | tt leak=2e-08 q=3e-14 | 0.068 | 0.068 | met on the schematic |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 97.247 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 97.247 | 130.32 | met on the schematic |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.76681 | nA | ss_hot | 0.2253 | 0.76681 | met on the schematic (stretch) |
-| EN low: HIT held low | at most 10 | 0.001067 | mV | ss_hot | 5.7071e-06 | 0.001067 | met on the schematic (stretch) |
+| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.2288 | us | ss_cold leak=0 | 4.9567 | 7.2288 | met (stretch) |
+| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | 3 | met (stretch) |
+| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 | 3 | met (stretch) |
+| Loop crossover frequencies (printed): preamplifier | at least 1 | 39.394 | MHz | ss_hot leak=0 | 39.394 | 45.456 | met (stretch) |
+| Loop crossover frequencies (printed): gain stage | at least 1 | 10.51 | MHz | ss_hot | 10.51 | 12.695 | met (stretch) |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.14 | mV | tt leak=2e-08 q=3e-14 | 0.14 | 0.14 | met |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 94.633 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 94.633 | 126.66 | met |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.76684 | nA | ss_hot | 0.22531 | 0.76684 | met (stretch) |
+| EN low: HIT held low | at most 10 | 0.001067 | mV | ss_hot | 5.7071e-06 | 0.001067 | met (stretch) |
 | R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 137.55 | nS | ss_cold | 117.62 | 137.55 | missed (stretch) |
 | R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 60.452 | nA | ss_cold | 60.452 | 62.353 | met (stretch) |
 | R1: current into IN rises with OUT1 (1 = negative feedback) | at least 1 | 1 |  | tt | 1 | 1 | met (stretch) |
-| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 112.8 | mV | ff_cold leak=0 | 112.8 | 127.8 | met on the schematic (stretch) |
-| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 503.06 | mV | ss_cold leak=2e-08 | 503.06 | 1107.7 | met on the schematic (stretch) |
-| R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.9528 |  | tt | 0.9528 | 0.95638 | met on the schematic (stretch) |
-| R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 281.27 | mV | ss_cold | 281.27 | 799.75 | met on the schematic (stretch) |
-| R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.2185 | MOhm | tt vdd=1.98 | 5.2185 | 5.259 | met on the schematic (stretch) |
-| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.4105 | % | tt vdd=1.98 | 1.8155 | 2.4105 | met on the schematic (stretch) |
+| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 112.8 | mV | ff_cold leak=0 | 112.8 | 128 | met (stretch) |
+| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 535.06 | mV | ss_cold leak=2e-08 | 535.06 | 1148.7 | met (stretch) |
+| R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.95527 |  | ff_cold | 0.95527 | 0.95805 | met (stretch) |
+| R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 276.11 | mV | ss_cold | 276.11 | 800.87 | met (stretch) |
+| R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.2136 | MOhm | tt vdd=1.98 | 5.2136 | 5.255 | met (stretch) |
+| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.406 | % | tt vdd=1.98 | 1.8121 | 2.406 | met (stretch) |
 | R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.1198 | % | tt vdd=1.98 | 1.5352 | 2.1198 | met (stretch) |
-| R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.38203 | 0.56851 | met on the schematic (stretch) |
-| R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9463 | MOhm | ff_cold | 4.9463 | 5.4471 | met on the schematic (stretch) |
-| R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6033 | MOhm | ss_hot | 5.0024 | 5.6033 | met on the schematic (stretch) |
-| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.019 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0187 | 0.019 | met on the schematic (stretch) |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 92.704 | ns | ff_cold | 92.704 | 163 | missed on the schematic (stretch) |
-| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 73.628 | ns | ff_cold | 73.628 | 106.85 | missed on the schematic (stretch) |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 92.61 | mV/fC | ss_hot | 92.61 | 121.3 | met on the schematic (stretch) |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.674 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.038 | 2.674 | missed on the schematic (stretch) |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 240.11 | e rms | ss_hot leak=0 | 186.34 | 240.11 | missed on the schematic (stretch) |
-| R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met on the schematic (stretch) |
-| Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF from HIT to IN (1 = clean) | at least 1, at most 1 | 0 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 0 | 1 | missed on the schematic (stretch) |
+| R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.38203 | 0.56851 | met (stretch) |
+| R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9426 | MOhm | ff_cold | 4.9426 | 5.4435 | met (stretch) |
+| R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6151 | MOhm | ss_hot | 4.9963 | 5.6151 | met (stretch) |
+| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0307 | 0.033 | met (stretch) |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 92.242 | ns | ff_cold | 92.242 | 162.74 | missed (stretch) |
+| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 74.462 | ns | ff_cold | 74.462 | 108.31 | missed (stretch) |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 90.64 | mV/fC | ss_cold | 90.64 | 118.6 | met (stretch) |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.767 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.042 | 2.767 | missed (stretch) |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 241.43 | e rms | ss_hot leak=0 | 186.7 | 241.43 | missed (stretch) |
+| R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0.001 | 0.001 | met (stretch) |
+| Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 0 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 0 | 1 | missed (stretch) |
+| Case 1 of the second review: HIT edges after 1 and 30 fC on the extracted channel, nothing added (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | 1 | met |
+| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 6.9801 | % | ss_hot | 4.0397 | 6.9801 | met |
+| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 1.8512 | ns | ss_hot | 1.8086 | 1.8512 | met |
+| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4575 | V/us | ff_cold | 1.7647 | 2.4575 | met |
 
 What is still open, and why, is `signoff/pending` (`make test` prints it). The review
 findings and the runs that cover them are in `doc/design_review.rst`, and every failure
@@ -119,7 +133,7 @@ levels that the benches give them (`benches/sensor.inc`):
 | IBCSA | in | 1.0 uA into the pin |
 | IFF | in | 0.6 uA into the pin, divided 10:1 to the 60 nA Krummenacher tail |
 | IBSF | in | 0.25 uA into the pin |
-| IBGAIN | in | 0.35 uA into the pin |
+| IBGAIN | in | 0.4 uA into the pin |
 | IREP | in | 0.5 uA into the pin, divided 70:1 to the replica's 7.6 nA |
 | IBDISC | in | 0.4 uA into the pin |
 | EN | in | static enable; low turns every branch off, holds HIT low and leaves no node floating |
@@ -128,32 +142,68 @@ levels that the benches give them (`benches/sensor.inc`):
 Each current pin is fed from VDD by an ideal source with 100 MOhm and 1 pF beside it,
 and each voltage pin through 10 kOhm with 1 pF. The blocks' own ports:
 
-| Block | Ports | Drawn |
+| Block | Ports | Area |
 |---|---|---|
-| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | yes, 11,065 um^2 |
-| `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | no |
-| `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | yes, 2,754 um^2 |
-| `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | no |
-| `lintrel_disc` | OUT2 VTH HIT IBDISC EN VDD VSS | yes |
+| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | 11,065 um^2 |
+| `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | 653 um^2 |
+| `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | 2,754 um^2 |
+| `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | 1,016 um^2 |
+| `lintrel_disc` | OUT2 VTH HIT IBDISC EN VDD VSS | 3,761 um^2 |
+| `lintrel_channel` | IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC EN VDD VSS | 40,071 um^2 |
+
+The areas are signoff's `area_um2` figures (`signoff run signoff/lintrel_channel.toml`).
 
 ## Layout
 
-The three drawn blocks come from one gdstk script, `layout/draw.py`, with the unit
-devices, taps, MIM units, vias and labels of `layout/units.py` and one drawing a block
-(`layout/csa.py`, `gain.py`, `disc.py`). Matched groups are drawn from the schematic's
-own unit devices: the input pairs as ABBA or cross-coupled quads, the current-source
-rows interdigitated around their diodes, and dummies at the row ends. `make layout`
-writes `build/gds/<block>.gds`; signoff checks each with Magic's full DRC, the kit's
-KLayout deck and netgen LVS, and extracts its capacitance. The pictures below are
-written by `make layout-png`.
+Every cell comes from one gdstk script, `layout/draw.py`, with the unit devices, taps,
+MIM units, vias and labels of `layout/units.py`, the row and routing helpers of
+`layout/rows.py`, and one drawing a cell (`layout/csa.py`, `sf.py`, `gain.py`,
+`replica.py`, `disc.py`, `channel.py`). Matched groups are drawn from the schematic's own
+unit devices: the input pairs as ABBA or cross-coupled quads, the current-source rows
+interdigitated around their diodes, and dummies at the row ends. The channel stacks the
+gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
+discriminator right over the gain stage so that OUT2 stays short, then the follower and
+the preamplifier. Its bias and supply pins run down a bus of metal 4 tracks on the left
+to the bottom edge, IN is labelled at the preamplifier's edge for the bump above, and
+OUTSF and OUT2 cross the blocks on metal 5. Every path is drawn explicitly, and the
+script checks each against the blocks' metal as it draws. `make layout` writes
+`build/gds/<cell>.gds`; signoff checks each with Magic's full DRC, the kit's KLayout deck
+and netgen LVS, and extracts its capacitance. The pictures are written by `make
+layout-png`.
 
 | lintrel_csa | lintrel_gain | lintrel_disc |
 |---|---|---|
 | ![lintrel_csa](doc/img/lintrel_csa.png) | ![lintrel_gain](doc/img/lintrel_gain.png) | ![lintrel_disc](doc/img/lintrel_disc.png) |
 
+| lintrel_sf | lintrel_replica | lintrel_channel |
+|---|---|---|
+| ![lintrel_sf](doc/img/lintrel_sf.png) | ![lintrel_replica](doc/img/lintrel_replica.png) | ![lintrel_channel](doc/img/lintrel_channel.png) |
+
+## Model
+
+`model/lintrel.va` (module `lintrel_model`, compiled with OpenVAF) is the channel from
+charge to HIT in continuous time: the preamplifier's Q/Cf1 step with its rise and the
+Krummenacher return (slope Gf, plateau Iff), the follower's gain, level and slewing, the
+gain stage's Cc/Cf2 step with Mfb2's saturating return and t2, the clip levels of OUT1,
+OUTSF and OUT2, and the discriminator's delay against overdrive. The bench `model`
+(`model/bench.py`) fits its parameters (`model/fit.py`) from runs of each block's own
+extraction at the same corner, then runs the model and the extracted channel at 1, 4, 10
+and 30 fC. It prints `peak_err_pct` at 4 fC (row `model_peak`), the worst error of time
+over threshold (`model_tot`) and of time walk (`model_walk`), and writes `tot_walk.csv`;
+`model_fit` is the fit alone.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| in | in | charge input, held at its virtual ground |
+| vref | in | gain-stage reference and OUT2 baseline |
+| vth | in | threshold |
+| out1, outsf, out2 | out | the blocks' outputs |
+| hit | out | 0 to VDD |
+| vdd, vss | supply | |
+
 ## Set up and run
 
-You need ngspice, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`
+You need ngspice, Magic, netgen, KLayout and OpenVAF, the SKY130 kit under `$PDK_ROOT`
 (`sky130A`), Python 3.11 with `venv`, and `signoff`, the sign-off command of this
 machine, which the project does not carry. signoff judges every row of the table above.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -168,15 +218,16 @@ builds a Python virtual environment in `.venv` (numpy, scipy, pytest, matplotlib
 | Target | What it does |
 |---|---|
 | `make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n` | the pulse bench on the schematic channel: rise, gain, hit, and a plot of OUT1, OUT2 and HIT in `build/sim/pulse.png`. CORNER is a process (`tt`, `ss`, `ff`, run at the supply and R/C of its locked corner, `ss_hot` and `ff_cold`, and at TEMP, 27 C unless given) or a corner of the locked limits file (`tt`, `ss_cold`, `ss_hot`, `ff_cold`, at its own temperature unless TEMP is given). Q takes a charge with its unit (`4fC`, 0 to 100 fC), LEAK a current with its unit (`20n`, `20nA`, 0 to 100 nA), TEMP -40 to 125 C. A malformed or out-of-range value is refused with a one-line error and a non-zero exit. |
-| `make layout` | draws the preamplifier, gain stage and discriminator into `build/gds` |
-| `make pex CORNER=ss TEMP=-20` | the same pulse bench with the drawn blocks extracted (it runs `make layout` first); the plot goes to `build/pex/pulse.png` |
-| `make corners Q=2fC LEAK=20n` | the pulse bench at every locked corner, drawn blocks extracted |
+| `make layout` | draws the five blocks and the channel into `build/gds` |
+| `make pex CORNER=ss TEMP=-20` | the same pulse bench on the channel's extraction (it runs `make layout` first); the plot goes to `build/pex/pulse.png` |
+| `make corners Q=2fC LEAK=20n` | the pulse bench at every locked corner on the extracted channel |
 | `make mc` | the threshold (100 samples) and recovery (30 samples) benches at tt with signoff's fixed seeds |
+| `make model CORNER=tt` | compiles the model, fits it and compares it with the extracted channel at a corner of the locked limits file, prints time over threshold and time walk against charge, and plots them in `build/model/tot_walk_<corner>.png` |
+| `make datasheet` | runs the datasheet's benches at tt into `build/datasheet` and rewrites `doc/datasheet.md` and its plots; its results table comes from the last `signoff run signoff/lintrel.toml` (`make test`), and it fails if any run, file or figure it reads is missing |
 | `make crossings` | each block's shortest bench at the corners that the sign-off corners leave out (`corners/crossings.toml`); not part of CI |
 | `make test` | pytest, `make corners Q=2fC LEAK=20n`, `signoff run` on every configuration in `signoff/`, and the pending list; fails if any run ends in FAIL or ERROR |
 | `make gmid` | rebuilds the gm/ID tables `tools/gmid/*.csv` from the kit |
 | `make layout-png` | rewrites the layout pictures in `doc/img` |
-| `make model`, `make datasheet` | not built yet: each says so, exits non-zero, and stands in `signoff/pending` |
 
 Each bench runs by hand too: `cd benches && ngspice -b pulse.sp` (tt, the defaults on
 its `.param` lines). `signoff sim signoff/lintrel.toml BENCH --corner C` runs it at a
@@ -195,22 +246,28 @@ corner with the kit's corner files.
 | `stability` | `csa_pm_deg`, `gain_pm_deg` and the crossovers: Middlebrook's two injections at each amplifier's input gates, inside the whole channel (`benches/stability.py`) |
 | `startup` | `power_mv_fc` and `enable_mv_fc` (2 fC, 10 us after power-up from 0 V and after EN rises), each printed only when HIT was low over the 1 us before the charge and fired for it; HIT's edges and OUT2's settling time during start-up |
 | `kickback` | `rise_diff_ns`, `gain_diff_pct`: OUT2 with HIT firing against the threshold out of reach |
-| `krum`, `headroom`, `sfdc`, `replica`, `bias`, `ac`, `method`, `enable`, `coupling` | the review's checks (`doc/design_review.rst`) |
-| `csa_step`, `gain_step`, `disc_step` | one block alone, for its own configuration `signoff/<block>.toml` |
+| `coupling` | `hit_edges`, HIT's rising edges after a charge, on the extracted channel with and without a capacitor added from HIT to IN |
+| `model`, `model_fit` | the model against the extracted channel, and the fit alone (`model/bench.py`) |
+| `krum`, `headroom`, `sfdc`, `replica`, `bias`, `ac`, `method`, `enable` | the review's checks (`doc/design_review.rst`); `bias` and `headroom` read inner nodes by name and include `benches/blocks.inc`, so they run on the blocks' own extractions |
+| `csa_step`, `sf_step`, `gain_step`, `replica_dc`, `disc_step` | one block alone, for its own configuration `signoff/<block>.toml` |
 
 ## What is where
 
 ```
 netlists/   one block a file and lintrel_channel, which wires them
-benches/    sensor.inc (the sensor and bias model), channel.inc, one deck a question,
-            and the scripts that read what a deck wrote
-layout/     the gdstk drawing of the three drawn blocks
-signoff/    lintrel.toml (the channel), lintrel_csa/_gain/_disc.toml (each drawn block),
-            corners.toml, lintrel.limits.toml (the locked rows), pending
+benches/    sensor.inc (the sensor and bias model), channel.inc, blocks.inc, one deck
+            a question, and the scripts that read what a deck wrote
+layout/     the gdstk drawing of the five blocks and the channel
+model/      lintrel.va, its fit and its command bench, and the plot of make model
+signoff/    lintrel.toml (the channel), one configuration a drawn cell, corners.toml,
+            lintrel.limits.toml (the locked rows), pending
 corners/    crossings.toml, the corners that CI does not run
-tools/      gmid.py and its generated tables tools/gmid/*.csv; sim.py (make sim, pex, corners, mc)
-tests/      pytest of the project's Python; faults/ (the planted faults, as patches)
-doc/        design_review.rst, design-notes.md, crossings.md, img/ (layout pictures)
+tools/      gmid.py and its generated tables tools/gmid/*.csv; sim.py (make sim, pex,
+            corners, mc); datasheet.py (make datasheet)
+tests/      pytest of the project's Python; cases/ (records written for the tests);
+            faults/ (the planted faults, as patches)
+doc/        datasheet.md (generated from datasheet.in.md), design_review.rst,
+            design-notes.md, crossings.md, img/ (plots and layout pictures)
 ```
 
 Every amplifying or mirror device in a netlist cites the gm/ID table row its size came

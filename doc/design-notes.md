@@ -227,6 +227,73 @@ from ideal sources (not committed), "signoff sim" means
     stub via. Fix: such stubs land on the first via, and spines keep 0.85 um from vias
     of the same net.
 
+41. **The first channel floorplan slowed the 8 fC rise from 57.6 to 66.1 ns at ss_hot**
+    (signoff sim pulse, every block extracted, with and then without the assembled
+    channel's extraction). Cause: OUT2 ran from the gain stage over the replica on metal 5
+    and down the bus to the discriminator at the bottom, about 20 fF of wiring; 20 fF
+    added to OUT2 on the block extractions gave the same 65.4 ns, while 10 fF on OUT1 or
+    OUTSF cost 0.3 ns. Fix: the discriminator sits right over the gain stage and OUT2
+    climbs 35 um on metal 5 between them (5.4 fF), which gave 60.6 ns.
+42. **The 8 fC rise was still 60.6 ns at ss_hot on the extracted channel** (row
+    rise_1to8fc, limit 60). Fix: IBGAIN 0.35 to 0.40 uA (56.0 ns; 0.45 uA gave 51.9 ns).
+    Power at tt goes from 50.9 to 52.1 uW (limit 55), and the gain loop keeps 55.5 degrees
+    or more (signoff sim stability at tt, ss_hot and ff_cold on the extracted blocks).
+43. **The replica first sat 11.7 um above Mfb2** (channel layout). Cause: it was placed to
+    line up the two VFB2 pins, not the devices. Fix: it is placed by the offset that puts
+    xmrep level with Mfb2, 2.05 um apart with the wells 1.27 um apart (they can't merge,
+    because the gain stage's well steps in at Mfb2), and VFB2 climbs the gap on metal 4.
+44. **MIM spacing errors in the channel** (capm.11 in Magic, capm.2b_a in KLayout). Cause:
+    the via stack that lifts OUTSF out of the gain stage put its metal 3 pad 1.2 um from a
+    Cc unit's bottom plate. Fix: the channel's own wiring keeps metal 3 1.4 um from any
+    capm.
+45. **The follower's rest level moved from 0.784 to 0.748 V in the extraction** (signoff
+    sim sfdc, tt). Cause: the drawn follower is four fingers of w = 2, which fall in
+    another model bin than one w = 8 device. Fix: the schematic is four w = 2 units too.
+46. **Metal spacing errors in the first drawn replica** (met1.2 and m3.2, signoff run
+    signoff/lintrel_replica.toml). Cause: a 0.6 um VDD tie leg 0.1 um from a switch's
+    source bus, and port pads taller than their 0.85 um-pitch tracks allow. Fix: a 0.3 um
+    leg, and pads as tall as their track.
+
+## Model (model/lintrel.va)
+
+Each run below is `signoff sim signoff/lintrel.toml model --corner C`, the model against
+the extracted channel.
+
+47. **The model's OUT2 rang between 1.05 and 1.24 V after 30 fC** (tt). Cause: Mfb2's
+    exponential return was taken from the lagged OUT2, which put the two-pole rise inside
+    a loop of exponential gain. Fix: the Krummenacher and Mfb2 currents act on the charge
+    states, not on the outputs.
+48. **The 1 fC peak came out 12 % low** (tt). Cause: the gain stage's closed loop has two
+    poles with overshoot, and a one-pole fit gave a step peak of 2.26 against 2.82. Fix: a
+    two-pole, slew-limited rise with its damping fitted; 0.4 % at 4 fC.
+49. **Time over threshold at 30 fC was 822 ns against 457 unclipped, then 18 % short with
+    a hard clamp** (tt). Cause: with OUT2 on its floor the excess charge lifts X, and Mfb2
+    drains it exponentially. Fix: that drain is modelled, with its slope fitted from a
+    clipping step and ramp of the gain stage alone.
+50. **The peak at 4 fC was 14 % high** (tt). Cause: the follower's fast gain is 0.90
+    against 0.958 at DC (its bias line settles in about 40 ns), and its rise slews near
+    27 V/us. Fix: a two-speed, slewing follower fitted from a 20 mV and a 1 V step.
+51. **The model's operating point failed** (tt) when the Krummenacher corner fitted to a
+    sharpness of 20. Cause: `pow(u, 20)` overflowed during Newton steps. Fix: the limiter
+    is written in 1/u past the corner, and the sharpness is bounded at 10.
+52. **The discriminator fitted from steps fired 4 ns late, and ToT at 30 fC came out
+    22 ns long** (tt). Cause: parameters from steps don't carry over to the channel's 30
+    to 40 ns ramps, and the transistors' HIT fall delay stays near 60 ns. Fix: the
+    discriminator is fitted on both HIT edges of CR-RC pulses.
+53. **The walk error was 4.9 to 5.8 ns** (tt, ss_hot, ss_cold). Cause: at 30 fC OUT1 slews
+    at about 130 V/us and OUT2 first moves 20 to 30 mV the wrong way, so the transistors
+    fire about 4 ns later. Fix: an OUT1 slew rate fitted from the 30 fC rise, and X's
+    feedthrough to OUT2.
+54. **ToT at 1 fC was 70 ns against 105** (ss_cold). Cause: the rounded clips moved the
+    rest levels, so OUT2 rested 5 mV high. Fix: clips that keep the rest level.
+55. **`pre_osdi "path"` did not load the model.** Cause: the quotes. Fix: an unquoted
+    path.
+
+The model's Krummenacher return is sharper than the transistors', whose discharge
+current builds over about 150 ns: ToT at 10 fC runs long (302.8 against 292.9 ns at tt,
+337.3 against 315.3 ns at ss_hot), and at ss_cold, which no row covers, ToT at 1 fC is 9 %
+short (95.7 against 105.2 ns).
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
