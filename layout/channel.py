@@ -229,7 +229,6 @@ class Bus:
             x -= width / 2
             self.x[net] = units.snap(x)
             x -= width / 2 + TRACK_PITCH - TRACK
-        self.left = x
 
     @staticmethod
     def width(net):

@@ -4,14 +4,13 @@ import gdstk
 
 import rows
 import units
-from rows import bridge, check_stubs, diode, drain_x, entries_of, gate_x, strip_under, tie_dummy, tie_source, well_over
+from rows import bridge, check_stubs, diode, land_stubs, drain_x, entries_of, gate_x, strip_under, tie_dummy, tie_source, well_over
 
 N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 
 GAP = 0.4
 SWITCH_GAP = 0.7
 PITCH = 0.8
-STUB = 0.2
 TRACK = 0.3
 SPINE = 0.3
 SPINE_PITCH = 1.0
@@ -105,25 +104,7 @@ class Router:
 
     def draw(self, spine_x0, spine_x1):
         cell = self.cell
-        extents = {}
-        landed = {}
-        for net, shape, channel, x in self.requests:
-            y_pin = shape.cy
-            if shape.layer == "m1":
-                units.via(cell, "m1", "m2", x, y_pin)
-            y_track = self.track(channel, net)
-            units.wire(cell, "m2", [(x, y_pin), (x, y_track)], STUB)
-            # a stub beside another of its net lands on that one's via, which two cuts in a row would break
-            near = [other for other in landed.get((channel, net), []) if abs(other - x) < 0.85]
-            if near:
-                units.wire(cell, "m2", [(near[0], y_track), (x, y_track)], STUB)
-            else:
-                units.via(cell, "m2", "m3", x, y_track)
-                landed.setdefault((channel, net), []).append(x)
-            self.stubs.append((net, x, min(y_pin, y_track), max(y_pin, y_track)))
-            extents.setdefault((channel, net), []).append(x)
-        for key, xs in self.extra.items():
-            extents.setdefault(key, []).extend(xs)
+        extents, landed = land_stubs(self)
 
         # a spine for every net with tracks in more than one channel, near the middle of its pins
         by_net = {}

@@ -3,13 +3,12 @@
 import gdstk
 
 import units
-from rows import (GROUP_GAP, Router, after, chain, diode, drain_x, gate_x, left_x, place, strip_under, tie_dummy,
+from rows import (GROUP_GAP, PAD, Router, after, chain, diode, drain_x, gate_x, left_x, pins_down, place, strip_under, tie_dummy,
                   tie_source, well_over)
 
 N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 
 SWITCH_GAP = 0.7
-PAD = 0.6
 RAIL = 1.0
 
 # divider row, left to right: D a diode unit, S a series unit; the series chain runs from the right
@@ -138,10 +137,7 @@ def draw():
     router.extend("c1", "VREF", x_right - 0.35)
     router.extend("c1", "VFB2", x_right - 0.35)
     router.draw()
-    for net, x in (("EN", x_en), ("IREP", x_irep)):
-        y_track = router.track("c1", net)
-        units.wire(cell, "m3", [(x, y_track), (x, y_bottom + PAD / 2)], 0.5)
-        units.pad(cell, "m3", x - PAD / 2, y_bottom, x + PAD / 2, y_bottom + PAD, net)
+    pins_down(cell, router, (("EN", x_en), ("IREP", x_irep)), y_bottom)
     for net in ("VREF", "VFB2"):
         y_track = router.track("c1", net)
         units.pad(cell, "m3", x_right - PAD, y_track - 0.25, x_right, y_track + 0.25, net)

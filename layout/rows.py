@@ -6,6 +6,7 @@ GAP = 0.4
 GROUP_GAP = 1.2
 PITCH = 0.85
 STUB = 0.2
+PAD = 0.6
 TRACK = 0.5
 SPINE = 0.5
 # last track of a channel to the next row's diffusion, clear of its tap strip
@@ -182,3 +183,40 @@ def well_over(cell, group, strip):
 
 def entries_of(groups):
     return [entry for _, entries, *_ in groups for entry in entries]
+
+
+def land_stubs(router):
+    """Drop every pin request of a router on m2 to its channel track.
+
+    Returns the xs of each (channel, net), and those of its vias on the track.
+
+    A stub beside another of its net lands on that one's via, because two cuts in a row would break.
+    """
+    cell = router.cell
+    extents = {}
+    landed = {}
+    for net, shape, channel, x in router.requests:
+        y_pin = shape.cy
+        if shape.layer == "m1":
+            units.via(cell, "m1", "m2", x, y_pin)
+        y_track = router.track(channel, net)
+        units.wire(cell, "m2", [(x, y_pin), (x, y_track)], STUB)
+        near = [other for other in landed.get((channel, net), []) if abs(other - x) < 0.85]
+        if near:
+            units.wire(cell, "m2", [(near[0], y_track), (x, y_track)], STUB)
+        else:
+            units.via(cell, "m2", "m3", x, y_track)
+            landed.setdefault((channel, net), []).append(x)
+        router.stubs.append((net, x, min(y_pin, y_track), max(y_pin, y_track)))
+        extents.setdefault((channel, net), []).append(x)
+    for key, xs in router.extra.items():
+        extents.setdefault(key, []).extend(xs)
+    return extents, landed
+
+
+def pins_down(cell, router, pins, y_bottom):
+    """Run each (net, x) from its track in channel c1 down to a labelled m3 pad on the bottom edge."""
+    for net, x in pins:
+        y_track = router.track("c1", net)
+        units.wire(cell, "m3", [(x, y_track), (x, y_bottom + PAD / 2)], 0.5)
+        units.pad(cell, "m3", x - PAD / 2, y_bottom, x + PAD / 2, y_bottom + PAD, net)

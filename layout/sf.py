@@ -3,7 +3,7 @@
 import gdstk
 
 import units
-from rows import (Router, after, chain, diode, drain_x, gate_x, place, strip_under, tie_dummy, tie_source,
+from rows import (PAD, Router, after, chain, diode, drain_x, gate_x, pins_down, place, strip_under, tie_dummy, tie_source,
                   well_over)
 
 N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
@@ -11,7 +11,6 @@ N, P, PLVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 SWITCH_GAP = 0.7
 # between the follower's own well and the next nfet
 WELL_GAP = 2.4
-PAD = 0.6
 RAIL = 1.0
 
 
@@ -97,10 +96,7 @@ def draw():
     # a track runs 0.35 past its last point, so it ends on the outline
     router.extend("c1", "OUTSF", x_right - 0.35)
     router.draw()
-    for net, x in (("EN", x_en), ("IBSF", x_ibsf)):
-        y_track = router.track("c1", net)
-        units.wire(cell, "m3", [(x, y_track), (x, y_bottom + PAD / 2)], 0.5)
-        units.pad(cell, "m3", x - PAD / 2, y_bottom, x + PAD / 2, y_bottom + PAD, net)
+    pins_down(cell, router, (("EN", x_en), ("IBSF", x_ibsf)), y_bottom)
 
     # follower drain on the VSS rail; gate to OUT1 at the left edge
     x_drain = drain_x(follower)

@@ -294,6 +294,20 @@ current builds over about 150 ns: ToT at 10 fC runs long (302.8 against 292.9 ns
 337.3 against 315.3 ns at ss_hot), and at ss_cold, which no row covers, ToT at 1 fC is 9 %
 short (95.7 against 105.2 ns).
 
+## Benches and datasheet, since the channel was drawn
+
+56. **The bench sfdc read the follower's headroom from a device's vdsat by name**, which an
+    extraction renumbers. Fix: a second copy of the follower with its gate at VDD, OUTSF
+    forced by a swept source, and the knee read from the current through that source
+    (577 mV at tt on the schematic, against 614 mV by vdsat before the change).
+57. **The follower's and the replica's port pads stopped 0.35 um short of the outline**
+    (layout check of each port's side). Cause: a router track runs 0.35 um past its last
+    point. Fix: the tracks are extended to the edge less 0.35 um.
+58. **`make datasheet` stopped with "the configuration has no drawn cell"** once
+    `signoff/lintrel.toml` gave every cell its layout under `[library]`. Cause: the
+    generator looked only at `[[cell]]` entries. Fix: it reads the library's layout key
+    too, unless a cell's own entry takes it away.
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
