@@ -5,5 +5,7 @@
 .include ../netlists/lintrel_gain.sp
 .include ../netlists/lintrel_replica.sp
 .include ../netlists/lintrel_disc.sp
+.include ../netlists/lintrel_tdac.sp
+.include ../netlists/lintrel_inj.sp
 .include ../netlists/lintrel_channel.sp
-xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc en vdd 0 lintrel_channel
+xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc itrim cal calrest injen mask trim4 trim3 trim2 trim1 trim0 en vdd 0 lintrel_channel

@@ -21,7 +21,8 @@ iibdisc vdd ibdisc {ibdisc}
 ribdisc vdd ibdisc 100meg
 cibdisc ibdisc 0 1p
 
-xdisc out2 vth hit ibdisc en vdd 0 lintrel_disc
+xdisc out2 vth hit ibdisc tra trb mask en vdd 0 lintrel_disc
+vmask mask 0 0
 chit hit 0 10f
 .save v(out2) v(hit)
 

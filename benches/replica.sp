@@ -19,6 +19,7 @@ rpin_ibcsa ibcsa 0 1meg
 rpin_iff iff 0 1meg
 rpin_ibsf ibsf 0 1meg
 rpin_ibdisc ibdisc 0 1meg
+rpin_itrim itrim 0 1meg
 rpin_in in 0 1g
 rpin_hit hit 0 1g
 

@@ -54,7 +54,7 @@ def channel_deck(header, netlist, charge, with_schematic):
     lines += [
         f".param q={charge:g} leak=0",
         f'.include "{ROOT}/benches/sensor.inc"',
-        "xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc en vdd 0 lintrel_channel",
+        "xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc itrim cal calrest injen mask trim4 trim3 trim2 trim1 trim0 en vdd 0 lintrel_channel",
         ".save v(xch.out1) v(xch.outsf) v(xch.out2) v(hit)",
         fit.transient("channel", ["v(xch.out1)", "v(xch.outsf)", "v(xch.out2)", "v(hit)"], STOP),
     ]
