@@ -24,6 +24,12 @@ LOOPS = [
     ("gain", "lintrel_gain", "xgain", "x"),
 ]
 
+# The blocks are their own extractions here, so the wiring between them comes from
+# the channel's flat extraction: its capacitance on each net less the blocks' own.
+WIRED_NETS = ["IN", "out1", "outsf", "out2"]
+CHANNEL_PORTS = ("in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc itrim cal calrest injen mask "
+                 "trim4 trim3 trim2 trim1 trim0 en vdd 0")
+
 
 class ProbeError(RuntimeError):
     """The loop can't be broken or measured as asked."""
@@ -84,8 +90,44 @@ def probed(lines: list[str], node: str) -> tuple[list[str], list[str], int]:
     return out, added, moved
 
 
-def channel_with(block: str, instance: str, added: list[str]) -> list[str]:
-    """The channel with one block replaced by its probed copy; ports PSUM and PGATE added."""
+def net_capacitance(lines: list[str], net: str) -> float:
+    """Farads of every capacitor with a terminal on `net` in one subcircuit."""
+    total = 0.0
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) >= 4 and words[0][0].lower() == "c" and net.lower() in (w.lower() for w in words[1:3]):
+            try:
+                total += float(words[3])
+            except ValueError:
+                raise ProbeError(f"capacitor {words[0]}: value {words[3]!r} is not a plain number") from None
+    return total
+
+
+def wire_loads(netlist_text: str, channel: list[str], nets: list[str]) -> dict[str, float]:
+    """Each net's wiring in the channel's extraction, less what its blocks' own extractions hold.
+
+    `channel` is the schematic's lintrel_channel, which says which block port is on each net.
+    """
+    flat = subckt(netlist_text, "lintrel_channel")
+    loads = {}
+    for net in nets:
+        own = 0.0
+        for line in channel[1:]:
+            words = line.split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            block = subckt(netlist_text, words[-1])
+            ports = block[0].split()[2:]
+            for port, wired in zip(ports, words[1:-1]):
+                if wired.lower() == net.lower():
+                    own += net_capacitance(block, port)
+        loads[net] = max(net_capacitance(flat, net) - own, 0.0)
+    return loads
+
+
+def channel_with(block: str, instance: str, added: list[str], loads: dict[str, float]) -> list[str]:
+    """The channel with one block replaced by its probed copy; ports PSUM and PGATE added,
+    and the wiring `loads` from each net to VSS."""
     lines = subckt((ROOT / "netlists/lintrel_channel.sp").read_text(), "lintrel_channel")
     out = [lines[0].replace("lintrel_channel", "lintrel_channel_lb", 1) + f" {SUM_PORT} {PROBE}"]
     found = False
@@ -95,6 +137,8 @@ def channel_with(block: str, instance: str, added: list[str]) -> list[str]:
             extra = [SUM_PORT if a != PROBE else PROBE for a in added]
             line = " ".join(words[:-1] + extra + [f"{block}_lb"])
             found = True
+        if words and words[0].lower() == ".ends":
+            out += [f"cwire_{net} {net} VSS {farads:.4g}" for net, farads in loads.items()]
         out.append(line)
     if not found:
         raise ProbeError(f"lintrel_channel has no instance {instance} of {block}")
@@ -112,7 +156,7 @@ def deck(loop: str, block_lines: list[str], channel_lines: list[str], summing_ou
         *channel_lines,
         f'.include "{ROOT}/benches/sensor.inc"',
         f".param q=0 leak={leak:g}",
-        f"xch in hit vref vth vkrum ibcsa iff ibsf ibgain irep ibdisc en vdd 0 {summing_outside} {PROBE} lintrel_channel_lb",
+        f"xch {CHANNEL_PORTS} {summing_outside} {PROBE} lintrel_channel_lb",
         f"vprobe {PROBE} {summing_outside} dc 0 ac 1",
         f"iprobe 0 {summing_outside} dc 0 ac 0",
         ".control",
@@ -197,10 +241,15 @@ def phase_margin(freq, gain) -> tuple[float, float]:
 def measure(loop: str, block: str, instance: str, node: str, folder: Path,
             header: str, netlist: str, leak: float) -> dict[str, float]:
     """Build, run and read one loop's deck."""
-    block_lines, added, moved = probed(subckt(Path(netlist).read_text(), block), node)
+    netlist_text = Path(netlist).read_text()
+    block_lines, added, moved = probed(subckt(netlist_text, block), node)
     print(f"stability: {loop}: {moved} gate(s) on {node} moved to the probe", flush=True)
+    channel = subckt((ROOT / "netlists/lintrel_channel.sp").read_text(), "lintrel_channel")
+    loads = wire_loads(netlist_text, channel, WIRED_NETS)
+    print(f"stability: {loop}: the channel's wiring added: "
+          + ", ".join(f"{net} {farads * 1e15:.2f} fF" for net, farads in loads.items()), flush=True)
     outside = "in" if node.lower() == "in" else SUM_PORT
-    text = deck(loop, block_lines, channel_with(block, instance, added), outside, header, netlist, leak)
+    text = deck(loop, block_lines, channel_with(block, instance, added, loads), outside, header, netlist, leak)
     path = folder / f"stability_{loop}.sp"
     path.write_text(text)
     log = folder / f"stability_{loop}.log"

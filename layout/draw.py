@@ -17,6 +17,8 @@ BLOCKS = {
     "lintrel_disc": "disc",
     "lintrel_sf": "sf",
     "lintrel_replica": "replica",
+    "lintrel_tdac": "tdac",
+    "lintrel_inj": "inj",
     "lintrel_channel": "channel",
 }
 

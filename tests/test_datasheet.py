@@ -1,4 +1,5 @@
 """The datasheet generator against small records."""
+import json
 import shutil
 from pathlib import Path
 
@@ -60,13 +61,14 @@ def make_case(tmp_path):
     shutil.copy(CASES / "tot_walk.csv", model)
     shutil.copy(CASES / "cells.spice", model)
 
-    table = tmp_path / "table"
-    table.mkdir()
+    table = tmp_path / "run/spec"
+    table.mkdir(parents=True)
     for name in ["values.csv", "table.md"]:
         shutil.copy(CASES / name, table)
-    for run in ["pulse/tt_leak_0_q_2e-15", "recovery/tt_leak_2e-08_q_3e-14"]:
+    for run in ["pulse/tt_leak_0_q_2e-15", "recovery/tt_leak_2e-08_q_3e-14", "model/tt"]:
         (table / run).mkdir(parents=True)
         shutil.copy(CASES / "cells.spice", table / run)
+    write_report(tmp_path / "run/report.json")
 
     images = tmp_path / "img"
     images.mkdir()
@@ -78,6 +80,19 @@ def make_case(tmp_path):
         "--template", str(ROOT / "doc/datasheet.in.md"),
         "--images", str(images), "--out", str(tmp_path / "doc/datasheet.md"),
     ]
+
+
+def write_report(path, verdict="PASS", not_run=(), rows=("gain_2fc", "model_peak", "recovery_tt")):
+    """A whole run's report.json, in the shape that signoff writes, for the case's table."""
+    worst = {"gain_2fc": 95.5, "recovery_tt": 0.068}
+    report = {
+        "version": "1.6c", "name": "config", "verdict": verdict, "release": False, "not_run": list(not_run),
+        "figures": {f"spec.{name}": {"value": worst[name], "recorded": False, "scale": None}
+                    for name in rows if name in worst},
+        "checks": {"spec": {"status": "pass", "items": [{"name": name, "status": "pass", "text": ""}
+                                                        for name in rows]}},
+    }
+    path.write_text(json.dumps(report))
 
 
 def fails(args, capsys, *words):
@@ -98,7 +113,7 @@ def test_builds_the_datasheet(tmp_path, capsys):
     # results: typical at tt, worst from the table, source from the runs' cells
     assert "| Charge gain at 2 fC, every corner | at least 80, at most 160 | 95.5 | mV/fC | ss_hot leak=0 q=2e-15 " \
            "| 110.3 | yes | mixed |" in text
-    assert "| Model peak at 4 fC against the transistors | at most 10 |  | % |  |  | not measured | model against extraction |" in text
+    assert "| Model peak at 4 fC against the transistors | at most 10 |  | % |  |  | not measured |  |" in text
     assert "| 0.068 | yes (stretch) | mixed |" in text
     assert "`lintrel_csa` extracted and `lintrel_sf` schematic" in text
 
@@ -123,6 +138,46 @@ def test_builds_the_datasheet(tmp_path, capsys):
     assert "Not drawn yet: `lintrel_channel`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`" in text
 
 
+def test_fails_on_a_partial_table(tmp_path, capsys):
+    args = make_case(tmp_path)
+    path = tmp_path / "run/spec/table.md"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "Baseline back" not in line))
+    fails(args, capsys, "table.md", "recovery_tt")
+
+
+def test_fails_on_a_schematic_only_table(tmp_path, capsys):
+    # signoff sim leaves table.md and values.csv but no report of a whole run
+    args = make_case(tmp_path)
+    (tmp_path / "run/report.json").unlink()
+    fails(args, capsys, "report.json", "missing")
+
+
+def test_fails_on_a_run_that_left_checks_out(tmp_path, capsys):
+    args = make_case(tmp_path)
+    write_report(tmp_path / "run/report.json", verdict="PARTIAL", not_run=["drc", "lvs"])
+    fails(args, capsys, "report.json", "PARTIAL")
+
+
+def test_fails_on_a_row_that_the_run_did_not_judge(tmp_path, capsys):
+    args = make_case(tmp_path)
+    write_report(tmp_path / "run/report.json", rows=("gain_2fc", "model_peak"))
+    fails(args, capsys, "report.json", "recovery_tt")
+
+
+def test_fails_on_a_table_from_another_run(tmp_path, capsys):
+    args = make_case(tmp_path)
+    path = tmp_path / "run/spec/table.md"
+    path.write_text(path.read_text().replace("| 95.5 | mV/fC", "| 112.4 | mV/fC"))
+    fails(args, capsys, "gain_2fc", "112.4", "95.5")
+
+
+def test_model_rows_take_their_source_from_the_run():
+    row = {"name": "model_peak", "figure": "model.peak_err_pct"}
+    folder = ROOT / "tests/cases/datasheet/sources"
+    assert datasheet.row_source(row, folder / "mixed") == "model against mixed"
+    assert datasheet.row_source(row, folder / "schematic") == "model against schematic"
+
+
 def test_fails_on_a_missing_run_folder(tmp_path, capsys):
     args = make_case(tmp_path)
     shutil.rmtree(tmp_path / "runs/recovery")
@@ -143,14 +198,14 @@ def test_fails_on_a_missing_charge(tmp_path, capsys):
 
 def test_fails_on_a_garbled_values_file(tmp_path, capsys):
     args = make_case(tmp_path)
-    path = tmp_path / "table/values.csv"
+    path = tmp_path / "run/spec/values.csv"
     path.write_text(path.read_text().replace("110.3", "11O.3"))
     fails(args, capsys, "values.csv", "11O.3")
 
 
 def test_fails_on_a_values_file_without_its_columns(tmp_path, capsys):
     args = make_case(tmp_path)
-    path = tmp_path / "table/values.csv"
+    path = tmp_path / "run/spec/values.csv"
     path.write_text("row;where;value\ngain_2fc;tt;110\n")
     fails(args, capsys, "values.csv", "columns")
 

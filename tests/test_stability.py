@@ -138,3 +138,35 @@ def test_garbled_ac_data_fails(tmp_path):
         stability.read_complex(tmp_path / "a.txt", 3)
     with pytest.raises(stability.ProbeError):
         stability.read_complex(tmp_path / "missing.txt", 3)
+
+
+WIRED = """* t
+.subckt lintrel_channel IN OUT VSS
+Cw0 IN VSS 2e-15
+Cw1 IN OUT 0.5e-15
+Cw2 mid VSS 4e-15
+Cw3 OUT VSS 1e-15
+.ends lintrel_channel
+.subckt blk A Y VSS
+Cw0 A VSS 0.25e-15
+Cw1 Y VSS 3e-15
+.ends blk
+"""
+SCHEMATIC = ["* channel", "x1 IN mid VSS blk", "x2 mid OUT VSS blk", ".ends"]
+
+
+def test_wiring_is_the_channel_less_its_blocks():
+    loads = stability.wire_loads(WIRED, SCHEMATIC, ["IN", "mid", "OUT"])
+    # IN: 2.5 fF in the channel, 0.25 fF of it in x1's own A
+    assert loads["IN"] == pytest.approx(2.25e-15)
+    # mid: x1's Y and x2's A hold 3.25 fF of the channel's 4 fF
+    assert loads["mid"] == pytest.approx(0.75e-15)
+    # OUT: 1.5 fF, and x2's Y holds more than that, so nothing is added
+    assert loads["OUT"] == 0.0
+
+
+def test_wiring_needs_the_channel_and_plain_values():
+    with pytest.raises(stability.ProbeError):
+        stability.wire_loads(WIRED.replace("lintrel_channel", "other"), SCHEMATIC, ["IN"])
+    with pytest.raises(stability.ProbeError):
+        stability.wire_loads(WIRED.replace("2e-15", "2f"), SCHEMATIC, ["IN"])

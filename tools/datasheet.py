@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import os
 import re
 import sys
@@ -36,7 +37,8 @@ CLIP_LEVEL = 0.05
 MODEL_COLUMNS = ["charge_fc", "model_tot_ns", "model_walk_ns", "transistor_tot_ns", "transistor_walk_ns"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-BLOCKS = ["lintrel_channel", "lintrel_csa", "lintrel_sf", "lintrel_gain", "lintrel_replica", "lintrel_disc"]
+BLOCKS = ["lintrel_channel", "lintrel_csa", "lintrel_sf", "lintrel_gain", "lintrel_replica", "lintrel_disc",
+          "lintrel_tdac", "lintrel_inj"]
 FIGURE_SIZE = (6.0, 4.0)
 FIGURE_DPI = 100
 
@@ -373,7 +375,8 @@ def read_config(path, root):
         includes = data.get("include", [])
         for include in [includes] if isinstance(includes, str) else includes:
             pending.append((Path(root) / include, True))
-    return {"rows": rows, "drawn": list(dict.fromkeys(drawn)), "corners": corners, "locked": locked}
+    name = tomllib.loads(read_text(Path(path), "configuration")).get("name", Path(path).stem)
+    return {"name": name, "rows": rows, "drawn": list(dict.fromkeys(drawn)), "corners": corners, "locked": locked}
 
 
 def read_values(folder):
@@ -439,16 +442,50 @@ def typical(entries):
 def row_source(row, folder):
     """Model, extraction, schematic, or mixed, from the cells that the row's runs simulated."""
     bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model against extraction"
     runs_dir = Path(folder) / bench
     runs = sorted(p for p in runs_dir.iterdir() if p.is_dir()) if runs_dir.is_dir() else []
     if not runs:
         raise DatasheetError(f"{runs_dir}: no run of bench {bench} beside the results table")
-    extracted, schematic = run_netlist(runs[0])
-    if extracted and schematic:
-        return "mixed"
-    return "extraction" if extracted else "schematic"
+    extracted, schematic = set(), set()
+    for run in runs:
+        cells_extracted, cells_schematic = run_netlist(run)
+        extracted.update(cells_extracted)
+        schematic.update(cells_schematic)
+    netlist = "mixed" if extracted and schematic else "extraction" if extracted else "schematic"
+    return f"model against {netlist}" if bench == "model" else netlist
+
+
+def read_report(folder, name):
+    """The report of the whole signoff run that left the table: its verdict and rows."""
+    path = Path(folder).parent / "report.json"
+    text = read_text(path, f"report of the whole run (signoff run signoff/{name}.toml leaves it)")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} can't be parsed: {error}") from None
+    if not isinstance(report, dict) or report.get("name") != name:
+        raise DatasheetError(f"{path} is the report of {report.get('name') if isinstance(report, dict) else None!r}, "
+                             f"not of signoff/{name}.toml")
+    if report.get("verdict") not in ("PASS", "OPEN"):
+        raise DatasheetError(f"{path}: the run ended SIGNOFF {report.get('verdict')}; the datasheet takes "
+                             f"only a whole run that ended SIGNOFF PASS or SIGNOFF OPEN")
+    if report.get("not_run"):
+        raise DatasheetError(f"{path}: the run left out {', '.join(map(str, report['not_run']))}; "
+                             f"run signoff run signoff/{name}.toml whole")
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{path} has no spec check")
+    return {
+        "rows": {item.get("name") for item in spec["items"]},
+        "figures": report.get("figures", {}),
+    }
+
+
+def same_figure(printed, value):
+    try:
+        return np.isclose(float(printed), float(value), rtol=2e-4, atol=0.0)
+    except (TypeError, ValueError):
+        return False
 
 
 def met(status):
@@ -461,10 +498,19 @@ def met(status):
 
 
 def results(folder, config):
-    say(f"reading the results table in {folder}")
+    say(f"reading the results table in {folder} and the run's report beside it")
+    report = read_report(folder, config["name"])
     values = read_values(folder)
     table = read_table(folder)
     by_about = {row.get("about", row["name"]): row for row in config["rows"]}
+    listed = {entry["Row"] for entry in table}
+    for row in config["rows"]:
+        about = row.get("about", row["name"])
+        if about not in listed:
+            raise DatasheetError(f"{Path(folder) / 'table.md'} has no row {row['name']} ({about}); "
+                                 f"it is not the table of a whole run")
+        if row["name"] not in report["rows"]:
+            raise DatasheetError(f"{Path(folder).parent / 'report.json'} judged no row {row['name']}")
     lines = {True: [], False: []}
     head = ("| Row | Limit | Worst | Unit | Where | Typical | Met | Source |\n"
             "|---|---|---|---|---|---|---|---|")
@@ -475,7 +521,13 @@ def results(folder, config):
         measured = values.get(row["name"], [])
         if not measured and entry["Worst"]:
             raise DatasheetError(f"{Path(folder) / 'values.csv'} has no value for row {row['name']}")
-        source = row_source(row, folder) if measured or row["figure"].startswith("model.") else ""
+        figure = report["figures"].get(f"spec.{row['name']}")
+        if entry["Worst"] and figure is not None:
+            value = figure.get("value") if isinstance(figure, dict) else figure
+            if not same_figure(entry["Worst"], value):
+                raise DatasheetError(f"{Path(folder) / 'table.md'}: row {row['name']} gives {entry['Worst']}, "
+                                     f"the run's report {value}; the table is not that run's")
+        source = row_source(row, folder) if measured else ""
         cells = [entry["Row"], entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"],
                  typical(measured), met(entry["Status"]), source]
         lines[row["name"] in config["locked"]].append("| " + " | ".join(cells) + " |")
@@ -501,6 +553,16 @@ PINS = [
     ("IBGAIN", "in", "current", "{ibgain_ua} uA into the pin"),
     ("IREP", "in", "current", "{irep_ua} uA into the pin, divided 70:1 in the replica"),
     ("IBDISC", "in", "current", "{ibdisc_ua} uA into the pin"),
+    ("ITRIM", "in", "current", "{itrim_ua} uA into the pin, divided on chip for the trim DAC's unit step"),
+    ("CAL", "in", "voltage", "rests at {vcal} V through 1 kOhm; a fall of dV injects Cinj dV of electrons"),
+    ("CALREST", "in", "voltage", "{vcal} V, CAL's resting level, through 10 kOhm"),
+    ("INJEN", "in", "logic level", "high connects Cinj to CAL, low holds it on CALREST; change it with CAL at rest"),
+    ("MASK", "in", "logic level", "high holds HIT low while the channel stays biased"),
+    ("TRIM4", "in", "logic level", "trim code, bit 4 (offset binary; code 16 is the untrimmed channel)"),
+    ("TRIM3", "in", "logic level", "trim code, bit 3"),
+    ("TRIM2", "in", "logic level", "trim code, bit 2"),
+    ("TRIM1", "in", "logic level", "trim code, bit 1"),
+    ("TRIM0", "in", "logic level", "trim code, bit 0"),
     ("EN", "in", "logic level", "high (VDD) turns the channel on; low turns every branch off and holds HIT low"),
     ("VDD", "supply", "power", "1.62 to 1.98 V, 1.80 V typical"),
     ("VSS", "supply", "ground", "0 V"),
@@ -516,25 +578,31 @@ def bench_parameters(path):
                     params[key.lower()] = spice_number(value)
                 except ValueError:
                     pass
-    needed = ["vref", "vthr", "vkrum", "ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc"]
+    needed = ["vref", "vthr", "vkrum", "ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc", "itrim", "vcal"]
     missing = [name for name in needed if name not in params]
     if missing:
         raise DatasheetError(f"{path} sets no {', '.join(missing)}")
     return params
 
 
-def pins(root):
-    ports_text = read_text(root / "netlists/lintrel_channel.sp", "channel netlist")
-    match = re.search(r"(?mi)^\.subckt\s+lintrel_channel\s+(.*)$", ports_text)
+def subckt_ports(root, cell, what):
+    """A subcircuit's ports from its netlist, continuation lines included."""
+    text = read_text(root / f"netlists/{cell}.sp", what)
+    match = re.search(rf"(?mi)^\.subckt\s+{cell}\s+(.*(?:\n\+.*)*)", text)
     if not match:
-        raise DatasheetError("netlists/lintrel_channel.sp has no .subckt lintrel_channel line")
-    ports = match.group(1).split()
+        raise DatasheetError(f"netlists/{cell}.sp has no .subckt {cell} line")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def pins(root):
+    ports = subckt_ports(root, "lintrel_channel", "channel netlist")
     if sorted(ports) != sorted(p[0] for p in PINS):
         raise DatasheetError(f"the pin table lists {', '.join(p[0] for p in PINS)}, "
                              f"lintrel_channel has {', '.join(ports)}")
     p = bench_parameters(root / "benches/sensor.inc")
-    words = {"vref": f"{p['vref']:.2f}", "vthr_mv": f"{p['vthr'] * 1e3:.1f}", "vkrum": f"{p['vkrum']:.2f}"}
-    for name in ["ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc"]:
+    words = {"vref": f"{p['vref']:.2f}", "vthr_mv": f"{p['vthr'] * 1e3:.1f}", "vkrum": f"{p['vkrum']:.2f}",
+             "vcal": f"{p['vcal']:.2f}"}
+    for name in ["ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc", "itrim"]:
         words[f"{name}_ua"] = f"{p[name] * 1e6:.2f}"
     order = {name: k for k, name in enumerate(ports)}
     lines = ["| Pin | Direction | Kind | Bench setting |", "|---|---|---|---|"]
@@ -546,11 +614,7 @@ def pins(root):
 def block_ports(root):
     words = {}
     for cell in BLOCKS[1:]:
-        text = read_text(root / f"netlists/{cell}.sp", f"block {cell}")
-        match = re.search(rf"(?mi)^\.subckt\s+{cell}\s+(.*)$", text)
-        if not match:
-            raise DatasheetError(f"netlists/{cell}.sp has no .subckt {cell} line")
-        words[f"ports_{cell}"] = " ".join(match.group(1).split())
+        words[f"ports_{cell}"] = " ".join(subckt_ports(root, cell, f"block {cell}"))
     return words
 
 
@@ -643,7 +707,7 @@ def main(argv=None):
     for bench in ["pulse", "recovery", "noise", "model"]:
         parser.add_argument(f"--{bench}", default=str(runs / bench), help=f"signoff sim folder of {bench}")
     parser.add_argument("--table", default=str(ROOT / "build/signoff/lintrel/spec"),
-                        help="spec folder of a signoff run (values.csv, table.md)")
+                        help="spec folder of a whole signoff run (values.csv, table.md; report.json beside it)")
     parser.add_argument("--config", default="signoff/lintrel.toml", help="configuration, relative to --root")
     parser.add_argument("--root", default=str(ROOT), help="project root")
     parser.add_argument("--template", default=str(ROOT / "doc/datasheet.in.md"))

@@ -1,0 +1,162 @@
+* scurve: charge-scan threshold against the static trip
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 q=0 leak=0
+.include channel.inc
+.param injen=1 qref=2f
+.csparam vddv={vdd} vthn={vref-vthr} qreff={qref} tcalv={tcal}
+
+* Cinj: a second injection block with its IN held near the channel's IN
+* The channel's own IN cannot be held, so the charge of a CAL step is read here.
+xinjm in_m cal calrest injen en vdd 0 lintrel_inj
+vinm in_m 0 0.6
+.save v(xch.out2) v(hit) v(cal) i(vinm)
+
+.control
+set num_threads=1
+let vh = vddv/2
+
+* charge gain from the sensor's own pulse
+alterparam q = $&qreff
+alterparam dcal = 0
+reset
+tran 0.5n 1.5u 0 1n
+meas tran base avg v(xch.out2) from=0.8u to=0.99u
+meas tran vmin min v(xch.out2) from=1u to=1.5u
+let gain_mv_fc = (base - vmin)*1e3/(qreff*1e15)
+print gain_mv_fc
+set gain_s = "$&gain_mv_fc"
+set base_s = "$&base"
+
+* Cinj from a 0.3 V CAL step, no sensor charge
+alterparam q = 0
+alterparam dcal = 0.3
+reset
+tran 0.5n 1.4u 0 1n
+meas tran qin integ i(vinm) from=0.9u to=1.3u
+meas tran cal_pre avg v(cal) from=0.9u to=0.99u
+meas tran cal_post avg v(cal) from=1.2u to=1.3u
+let cinj_ff = abs(qin/(cal_pre - cal_post))*1e15
+print cinj_ff
+set cinj_s = "$&cinj_ff"
+
+* static trip: VTH swept past OUT2's baseline, coarse then fine
+alterparam dcal = 0
+reset
+let a = $base_s - 0.016
+let b = $base_s + 0.016
+set a_s = "$&a"
+set b_s = "$&b"
+dc vvth $a_s $b_s 2m
+let vh = vddv/2
+let vc = -1
+meas dc vc when v(hit)=$&vh rise=1
+if vc lt 0
+  echo "scurve: HIT never rose in the coarse sweep (OUT2 +- 16 mV); nothing printed"
+  quit 1
+end
+let c1 = vc - 1.5m
+let c2 = vc + 1.5m
+set c1_s = "$&c1"
+set c2_s = "$&c2"
+dc vvth $c1_s $c2_s 0.2m
+let vh = vddv/2
+let vtrip = -1
+meas dc vtrip when v(hit)=$&vh rise=1
+if (vtrip lt 0) | ($gain_s lt 1)
+  echo "scurve: no trip in the fine sweep, or no charge gain; nothing printed"
+  quit 1
+end
+let thr_static_e = (vtrip - vthn)*1e3/$gain_s*1e-15/1.602177e-19
+print thr_static_e
+set qs_s = "$&thr_static_e"
+
+* bracket from the static trip: 640 e wide, 20 e after five halvings
+let lo = $qs_s - 100
+let hi = $qs_s + 540
+set lo_s = "$&lo"
+set hi_s = "$&hi"
+set runs = 0
+
+* raise the upper end until it fires
+set top_ok = 0
+repeat 10
+  if $top_ok eq 0
+    let dv = $hi_s*1.602177e-19/($cinj_s*1e-15)
+    alterparam dcal = $&dv
+    reset
+    tran 0.5n 1.5u 0 1n
+    let vh = vddv/2
+    meas tran hpre max v(hit) from=0.5u to=0.99u
+    meas tran hpost max v(hit) from=1u to=1.5u
+    let runs = $runs + 1
+    set runs = "$&runs"
+    if (hpost gt vh) & (hpre lt vh)
+      set top_ok = 1
+    else
+      let lo = $hi_s
+      let hi = $hi_s + 640
+      set lo_s = "$&lo"
+      set hi_s = "$&hi"
+    end
+  end
+end
+if $top_ok eq 0
+  echo "scurve: no HIT for $hi_s e injected; thr_dyn_e not printed"
+  quit 1
+end
+
+* lower the lower end until it stays quiet
+set bottom_ok = 0
+repeat 6
+  if $bottom_ok eq 0
+    let dv = $lo_s*1.602177e-19/($cinj_s*1e-15)
+    alterparam dcal = $&dv
+    reset
+    tran 0.5n 1.5u 0 1n
+    let vh = vddv/2
+    meas tran hpre max v(hit) from=0.5u to=0.99u
+    meas tran hpost max v(hit) from=1u to=1.5u
+    let runs = $runs + 1
+    set runs = "$&runs"
+    if (hpost gt vh) & (hpre lt vh)
+      let hi = $lo_s
+      let lo = $lo_s - 640
+      set lo_s = "$&lo"
+      set hi_s = "$&hi"
+    else
+      set bottom_ok = 1
+    end
+  end
+end
+if $bottom_ok eq 0
+  echo "scurve: HIT fires for $lo_s e injected; thr_dyn_e not printed"
+  quit 1
+end
+
+* bisect on the injected charge
+repeat 5
+  let mid = ($lo_s + $hi_s)/2
+  set mid_s = "$&mid"
+  let dv = $mid_s*1.602177e-19/($cinj_s*1e-15)
+  alterparam dcal = $&dv
+  reset
+  tran 0.5n 1.5u 0 1n
+  let vh = vddv/2
+  meas tran hpre max v(hit) from=0.5u to=0.99u
+  meas tran hpost max v(hit) from=1u to=1.5u
+  let runs = $runs + 1
+  set runs = "$&runs"
+  if (hpost gt vh) & (hpre lt vh)
+    set hi_s = $mid_s
+  else
+    set lo_s = $mid_s
+  end
+end
+
+let thr_dyn_e = ($lo_s + $hi_s)/2
+let thr_gap_e = thr_dyn_e - $qs_s
+let scan_runs = $runs
+let cinj_ff = $cinj_s
+print cinj_ff thr_dyn_e thr_gap_e scan_runs
+.endc
+.end
