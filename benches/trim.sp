@@ -1,0 +1,105 @@
+* trim: successive-approximation trim to a 2000-electron target, then the trimmed threshold
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 q=0 leak=0
+.include channel.inc
+.param injen=1 target=2000
+.csparam vddv={vdd} targetv={target}
+
+* Cinj: a second injection block with its IN held near the channel's IN
+* The channel's own IN cannot be held, so the charge of a CAL step is read here.
+xinjm in_m cal calrest injen en vdd 0 lintrel_inj
+vinm in_m 0 0.6
+.save v(hit) v(cal) i(vinm)
+
+.control
+set num_threads=1
+
+* Cinj from a 0.3 V CAL step
+alterparam dcal = 0.3
+reset
+tran 0.5n 1.4u 0 1n
+meas tran qin integ i(vinm) from=0.9u to=1.3u
+meas tran cal_pre avg v(cal) from=0.9u to=0.99u
+meas tran cal_post avg v(cal) from=1.2u to=1.3u
+let cinj_ff = abs(qin/(cal_pre - cal_post))*1e15
+print cinj_ff
+set cinj_s = "$&cinj_ff"
+
+* search the code from the top bit: keep a bit while the target still fires HIT
+let dv = targetv*1.602177e-19/($cinj_s*1e-15)
+set dv_target = "$&dv"
+set code_s = 0
+set bit = 16
+repeat 5
+  let trial = $code_s + $bit
+  alterparam code = $&trial
+  alterparam dcal = $dv_target
+  reset
+  tran 0.5n 1.5u 0 1n
+  let vh = vddv/2
+  meas tran hpre max v(hit) from=0.5u to=0.99u
+  meas tran hpost max v(hit) from=1u to=1.5u
+  if (hpost gt vh) & (hpre lt vh)
+    let kept = $code_s + $bit
+    set code_s = "$&kept"
+  end
+  let half = $bit/2
+  set bit = "$&half"
+end
+let trim_code = $code_s
+let trim_inside = ($code_s gt 0) & ($code_s lt 31)
+print trim_code trim_inside
+if $code_s eq 0
+  echo "trim: the target fires HIT at no code; thr_trim_e not printed"
+  quit 1
+end
+
+* trimmed threshold: the search's last code fires at the target, so bisect below it
+alterparam code = $code_s
+let lo = targetv - 320
+set lo_s = "$&lo"
+set hi_s = "$&targetv"
+set bottom_ok = 0
+repeat 4
+  if $bottom_ok eq 0
+    let dv = $lo_s*1.602177e-19/($cinj_s*1e-15)
+    alterparam dcal = $&dv
+    reset
+    tran 0.5n 1.5u 0 1n
+    let vh = vddv/2
+    meas tran hpre max v(hit) from=0.5u to=0.99u
+    meas tran hpost max v(hit) from=1u to=1.5u
+    if (hpost gt vh) & (hpre lt vh)
+      let hi = $lo_s
+      let lo = $lo_s - 320
+      set hi_s = "$&hi"
+      set lo_s = "$&lo"
+    else
+      set bottom_ok = 1
+    end
+  end
+end
+if $bottom_ok eq 0
+  echo "trim: HIT fires for $lo_s e at code $code_s; thr_trim_e not printed"
+  quit 1
+end
+repeat 4
+  let mid = ($lo_s + $hi_s)/2
+  set mid_s = "$&mid"
+  let dv = $mid_s*1.602177e-19/($cinj_s*1e-15)
+  alterparam dcal = $&dv
+  reset
+  tran 0.5n 1.5u 0 1n
+  let vh = vddv/2
+  meas tran hpre max v(hit) from=0.5u to=0.99u
+  meas tran hpost max v(hit) from=1u to=1.5u
+  if (hpost gt vh) & (hpre lt vh)
+    set hi_s = $mid_s
+  else
+    set lo_s = $mid_s
+  end
+end
+let thr_trim_e = ($lo_s + $hi_s)/2
+print thr_trim_e
+.endc
+.end
