@@ -9,7 +9,14 @@
 * The channel's own IN cannot be held, so the charge of a CAL step is read here.
 xinjm in_m cal calrest injen en vdd 0 lintrel_inj
 vinm in_m 0 0.6
-.save v(hit) v(cal) i(vinm)
+
+* charge through the held IN, 1 V a femtocoulomb
+* The deck integrates the current itself: ngspice's first step after each breakpoint is
+* backward Euler, and 'meas integ' over the saved current then misses 2 % of a step's charge.
+fqm 0 qm vinm 1
+cqm qm 0 1f
+rqm qm 0 1t
+.save v(hit) v(cal) v(qm)
 
 .control
 set num_threads=1
@@ -18,10 +25,11 @@ set num_threads=1
 alterparam dcal = 0.3
 reset
 tran 0.5n 1.4u 0 1n
-meas tran qin integ i(vinm) from=0.9u to=1.3u
+meas tran qm_pre find v(qm) at=0.95u
+meas tran qm_post find v(qm) at=1.3u
 meas tran cal_pre avg v(cal) from=0.9u to=0.99u
 meas tran cal_post avg v(cal) from=1.2u to=1.3u
-let cinj_ff = abs(qin/(cal_pre - cal_post))*1e15
+let cinj_ff = abs(qm_post - qm_pre)/(cal_pre - cal_post)
 print cinj_ff
 set cinj_s = "$&cinj_ff"
 

@@ -554,8 +554,8 @@ PINS = [
     ("IREP", "in", "current", "{irep_ua} uA into the pin, divided 70:1 in the replica"),
     ("IBDISC", "in", "current", "{ibdisc_ua} uA into the pin"),
     ("ITRIM", "in", "current", "{itrim_ua} uA into the pin, divided on chip for the trim DAC's unit step"),
-    ("CAL", "in", "voltage", "rests at {vcal} V through 1 kOhm; a fall of dV injects Cinj dV of electrons"),
-    ("CALREST", "in", "voltage", "{vcal} V, CAL's resting level, through 10 kOhm"),
+    ("CAL", "in", "voltage", "rests at {vcal} through 1 kOhm; a fall of dV injects Cinj dV of electrons"),
+    ("CALREST", "in", "voltage", "{vcal}, CAL's resting level, through 10 kOhm"),
     ("INJEN", "in", "logic level", "high connects Cinj to CAL, low holds it on CALREST; change it with CAL at rest"),
     ("MASK", "in", "logic level", "high holds HIT low while the channel stays biased"),
     ("TRIM4", "in", "logic level", "trim code, bit 4 (offset binary; code 16 is the untrimmed channel)"),
@@ -578,7 +578,7 @@ def bench_parameters(path):
                     params[key.lower()] = spice_number(value)
                 except ValueError:
                     pass
-    needed = ["vref", "vthr", "vkrum", "ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc", "itrim", "vcal"]
+    needed = ["vref", "vthr", "vkrum", "ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc", "itrim"]
     missing = [name for name in needed if name not in params]
     if missing:
         raise DatasheetError(f"{path} sets no {', '.join(missing)}")
@@ -594,6 +594,15 @@ def subckt_ports(root, cell, what):
     return match.group(1).replace("\n+", " ").split()
 
 
+def calrest_level(path):
+    """CAL's resting level as sensor.inc sets it: VDD less a drop."""
+    text = read_text(path, "bench environment")
+    match = re.search(r"(?mi)^\.param\b.*\bvcal\s*=\s*\{\s*vdd\s*-\s*(" + NUMBER + r")\s*\}", text)
+    if not match:
+        raise DatasheetError(f"{path} sets no vcal as {{vdd-DROP}}")
+    return f"VDD - {float(match.group(1)):.2f} V"
+
+
 def pins(root):
     ports = subckt_ports(root, "lintrel_channel", "channel netlist")
     if sorted(ports) != sorted(p[0] for p in PINS):
@@ -601,7 +610,7 @@ def pins(root):
                              f"lintrel_channel has {', '.join(ports)}")
     p = bench_parameters(root / "benches/sensor.inc")
     words = {"vref": f"{p['vref']:.2f}", "vthr_mv": f"{p['vthr'] * 1e3:.1f}", "vkrum": f"{p['vkrum']:.2f}",
-             "vcal": f"{p['vcal']:.2f}"}
+             "vcal": calrest_level(root / "benches/sensor.inc")}
     for name in ["ibcsa", "iff", "ibsf", "ibgain", "irep", "ibdisc", "itrim"]:
         words[f"{name}_ua"] = f"{p[name] * 1e6:.2f}"
     order = {name: k for k, name in enumerate(ports)}
