@@ -15,7 +15,9 @@ PORTS = {
     "lintrel_sf": {"OUT1", "OUTSF", "IBSF", "EN", "VDD", "VSS"},
     "lintrel_gain": {"OUTSF", "OUT2", "VREF", "VFB2", "IBGAIN", "EN", "VDD", "VSS"},
     "lintrel_replica": {"VREF", "VFB2", "IREP", "EN", "VDD", "VSS"},
-    "lintrel_disc": {"OUT2", "VTH", "HIT", "IBDISC", "EN", "VDD", "VSS"},
+    "lintrel_disc": {"OUT2", "VTH", "HIT", "IBDISC", "TRA", "TRB", "MASK", "EN", "VDD", "VSS"},
+    "lintrel_tdac": {"TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITRIM", "TRA", "TRB", "EN", "VDD", "VSS"},
+    "lintrel_inj": {"IN", "CAL", "CALREST", "INJEN", "EN", "VDD", "VSS"},
 }
 
 # side of the outline that each port of the two edge-pinned blocks must touch

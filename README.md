@@ -136,6 +136,12 @@ levels that the benches give them (`benches/sensor.inc`):
 | IBGAIN | in | 0.4 uA into the pin |
 | IREP | in | 0.5 uA into the pin, divided 70:1 to the replica's 7.6 nA |
 | IBDISC | in | 0.4 uA into the pin |
+| ITRIM | in | 0.1 uA into the pin, divided on chip for the trim DAC's unit step |
+| CAL | in | injection line; rests at VDD - 0.2 V through 1 kOhm with 1 pF; a fall of dV in 2 ns injects Cinj dV of electrons, and it returns at 90 kV/s |
+| CALREST | in | VDD - 0.2 V, CAL's resting level, through 10 kOhm |
+| INJEN | in | static; high connects Cinj's plate to CAL, low holds it on CALREST; changed only with CAL at rest |
+| MASK | in | static; high holds HIT low while the channel stays biased |
+| TRIM4..TRIM0 | in | static trim code, offset binary; 16 (10000) is the untrimmed channel |
 | EN | in | static enable; low turns every branch off, holds HIT low and leaves no node floating |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
