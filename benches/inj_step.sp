@@ -1,12 +1,11 @@
 * inj_step: injection capacitance and the charge of an INJEN toggle, block alone
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vin=0.6 vcal=1.4 dcal=0.5
+.param vdd=1.8 vin=0.6 vcal=1.4 dcal=0.5 en=1
 .include ../netlists/lintrel_inj.sp
-.csparam dcalv={dcal}
 
 * supply and enable
 vsup vdd 0 {vdd}
-ven en_s 0 {vdd}
+ven en_s 0 {en*vdd}
 ren en_s en 10k
 
 * IN held at the preamplifier's rest level
@@ -28,42 +27,67 @@ vinjen injen_s 0 pwl(0 0 0.7u 0 0.7002u {vdd} 1.2u {vdd} 1.2002u 0 1.7u 0 1.7002
 rinjen injen_s injen 10k
 
 xinj in cal calrest injen en vdd 0 lintrel_inj
-.save v(cal) v(injen) v(xinj.plate) i(vin)
+
+* charge through IN's source, 1 V a femtocoulomb
+* The deck integrates the current itself, because ngspice's first step after each breakpoint
+* is backward Euler, and 'meas integ' over the saved current then misses 2 % of a step's charge.
+fqin 0 qin vin 1
+cqin qin 0 1f
+rqin qin 0 1t
+
+* the same charge through a 30 ns low-pass, about the preamplifier's rise: a toggle's
+* sub-nanosecond glitch averages out there, and what is left is what OUT2 shows
+eqbuf qbuf 0 qin 0 1
+rqlp qbuf qlp 30k
+cqlp qlp 0 1p
+.save v(cal) v(qin) v(qlp) i(vsup)
 
 .control
 set num_threads=1
 tran 0.1n 2.5u 0 0.5n
 let qe = 1.602177e-19
+let fc = 1e-15
 
 * CAL step with INJEN low
-meas tran q_off integ i(vin) from=0.15u to=0.35u
-let off_e = abs(q_off)/qe
+meas tran q_off_0 find v(qin) at=0.15u
+meas tran q_off_1 find v(qin) at=0.35u
+let off_e = abs(q_off_1 - q_off_0)*fc/qe
 print off_e
 
-* INJEN rising and falling: the net charge, and its largest excursion on the way
-meas tran q_up integ i(vin) from=0.65u to=0.9u
-meas tran q_down integ i(vin) from=1.15u to=1.4u
-let toggle_e = max(abs(q_up), abs(q_down))/qe
+* INJEN rising and falling: the net charge, and the largest excursion of the low-passed one
+meas tran q_up_0 find v(qin) at=0.69u
+meas tran q_up_1 find v(qin) at=0.9u
+meas tran q_down_0 find v(qin) at=1.19u
+meas tran q_down_1 find v(qin) at=1.4u
+let toggle_net_e = max(abs(q_up_1 - q_up_0), abs(q_down_1 - q_down_0))*fc/qe
+print toggle_net_e
+meas tran lp_up_0 find v(qlp) at=0.69u
+meas tran lp_up_max max v(qlp) from=0.69u to=0.9u
+meas tran lp_up_min min v(qlp) from=0.69u to=0.9u
+meas tran lp_down_0 find v(qlp) at=1.19u
+meas tran lp_down_max max v(qlp) from=1.19u to=1.4u
+meas tran lp_down_min min v(qlp) from=1.19u to=1.4u
+let swing_up = max(lp_up_max - lp_up_0, lp_up_0 - lp_up_min)
+let swing_down = max(lp_down_max - lp_down_0, lp_down_0 - lp_down_min)
+let toggle_e = max(swing_up, swing_down)*fc/qe
 print toggle_e
-let qrun = integ(i(vin))
-meas tran q0_up find qrun at=0.69u
-meas tran qmax_up max qrun from=0.69u to=0.9u
-meas tran qmin_up min qrun from=0.69u to=0.9u
-meas tran q0_down find qrun at=1.19u
-meas tran qmax_down max qrun from=1.19u to=1.4u
-meas tran qmin_down min qrun from=1.19u to=1.4u
-let peak_up = max(abs(qmax_up - q0_up), abs(qmin_up - q0_up))
-let peak_down = max(abs(qmax_down - q0_down), abs(qmin_down - q0_down))
-let toggle_peak_e = max(peak_up, peak_down)/qe
-print toggle_peak_e
 
-* Cinj: the charge through IN's source over the selected step, over CAL's own step
-meas tran q_step integ i(vin) from=2.15u to=2.45u
+* Cinj: the charge over the selected step, over CAL's own step
+meas tran q_step_0 find v(qin) at=2.15u
+meas tran q_step_1 find v(qin) at=2.45u
 meas tran cal_pre avg v(cal) from=2.1u to=2.19u
 meas tran cal_post avg v(cal) from=2.35u to=2.45u
-let cinj_ff = abs(q_step/(cal_pre - cal_post))*1e15
+let cinj_ff = abs((q_step_1 - q_step_0)/(cal_pre - cal_post))
 print cinj_ff
 let range_fc = cinj_ff*1.3
 print range_fc
+
+* EN low: the supply current, with CAL stepping
+alterparam en = 0
+reset
+tran 0.1n 0.5u 0 0.5n
+meas tran idd_off avg i(vsup) from=0.1u to=0.5u
+let idd_off_na = abs(idd_off)*1e9
+print idd_off_na
 .endc
 .end

@@ -3,6 +3,7 @@
 import importlib
 
 import gdstk
+import numpy as np
 
 import units
 
@@ -40,6 +41,16 @@ PIN_Y = -6.0
 PINS = ["VSS", "VDD", "EN", "VTH", "IBDISC", "VREF", "IREP", "IBGAIN", "IBSF",
         "IFF", "IBCSA", "VKRUM", "HIT"]
 
+# static and global lines of the trim DAC, the injection circuit and the mask, labelled on
+# their blocks' own pins where a pixel's register and column lines will reach them
+LOCAL_PINS = {"lintrel_disc": ["MASK"],
+              "lintrel_tdac": ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITRIM"],
+              "lintrel_inj": ["CAL", "CALREST", "INJEN"]}
+
+# the new blocks take their supplies and enable from the first neighbour that m5 reaches
+FED_BY = {"lintrel_tdac": ["lintrel_disc", "lintrel_gain", "lintrel_sf"],
+          "lintrel_inj": ["lintrel_csa", "lintrel_sf"]}
+
 # each block's ports, to the channel's nets
 NETS = {
     "lintrel_csa": {"IN": "IN", "OUT1": "out1", "VKRUM": "VKRUM", "IBCSA": "IBCSA",
@@ -50,12 +61,22 @@ NETS = {
                      "IBGAIN": "IBGAIN", "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
     "lintrel_replica": {"VREF": "VREF", "VFB2": "vfb2", "IREP": "IREP", "EN": "EN",
                         "VDD": "VDD", "VSS": "VSS"},
-    "lintrel_disc": {"OUT2": "out2", "VTH": "VTH", "HIT": "HIT", "IBDISC": "IBDISC",
-                     "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_disc": {"OUT2": "out2", "VTH": "VTH", "HIT": "HIT", "IBDISC": "IBDISC", "TRA": "tra",
+                     "TRB": "trb", "MASK": "MASK", "EN": "EN", "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_tdac": {"TRIM4": "TRIM4", "TRIM3": "TRIM3", "TRIM2": "TRIM2", "TRIM1": "TRIM1",
+                     "TRIM0": "TRIM0", "ITRIM": "ITRIM", "TRA": "tra", "TRB": "trb", "EN": "EN",
+                     "VDD": "VDD", "VSS": "VSS"},
+    "lintrel_inj": {"IN": "IN", "CAL": "CAL", "CALREST": "CALREST", "INJEN": "INJEN", "EN": "EN",
+                    "VDD": "VDD", "VSS": "VSS"},
 }
 
 MODULES = {"lintrel_csa": "csa", "lintrel_sf": "sf", "lintrel_gain": "gain",
-           "lintrel_replica": "replica", "lintrel_disc": "disc"}
+           "lintrel_replica": "replica", "lintrel_disc": "disc", "lintrel_tdac": "tdac",
+           "lintrel_inj": "inj"}
+
+# the new blocks keep this far from every shape of the blocks already placed
+FIT_MARGIN = 2.0
+FIT_STEP = 0.5
 
 
 def touch(a, b):
@@ -99,6 +120,8 @@ class Placed:
                 if (polygon.layer, polygon.datatype) == key:
                     (x0, y0), (x1, y1) = polygon.bounding_box()
                     self.metal[layer].append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        self.shapes = np.array([[x0 + dx, y0 + dy, x1 + dx, y1 + dy] for (x0, y0), (x1, y1)
+                                in (polygon.bounding_box() for polygon in flat.polygons)]).reshape(-1, 4)
         self.ports = {}
         self.joined = {}
         for text in cell.labels:
@@ -289,7 +312,7 @@ def exit_port(board, bus, block, port, net):
 
     # else lifted where the stack and an m3 run left are clear
     x = units.snap(box[0] + 0.3)
-    while x < box[2] - 0.3:
+    while x <= box[2] - 0.3 + 1e-9:
         route = [("via", "m1", "m3", x, y), ("rect", "m3", hbox(track, x, y, STUB))]
         if board.fits(route + [("via", "m3", "m4", track, y)], net, joined):
             board.draw(route, net, joined)
@@ -320,6 +343,7 @@ def lift(board, block, port, net, step=0.1):
         if board.fits(route, net, joined):
             return route, (x, y), joined
         x = units.snap(x - step)
+
     raise RuntimeError(f"{block.name}.{port}: nowhere to lift it to m5")
 
 
@@ -350,6 +374,85 @@ def offset(cell, blocks, block_cell, anchor, shift):
     return placed
 
 
+def free_spot(blocks, block_cell, target, inside):
+    """The lower-left corner nearest `target` at which the block's box, FIT_MARGIN larger, meets no
+    shape of the blocks already placed and stays inside the box `inside`."""
+    (x0, y0), (x1, y1) = block_cell.bounding_box()
+    width, height = x1 - x0, y1 - y0
+    shapes = np.vstack([block.shapes for block in blocks])
+    xs = np.arange(inside[0], inside[2] - width + 1e-9, FIT_STEP)
+    ys = np.arange(inside[1], inside[3] - height + 1e-9, FIT_STEP)
+    spots = sorted(((x, y) for x in xs for y in ys),
+                   key=lambda spot: (spot[0] - target[0]) ** 2 + (spot[1] - target[1]) ** 2)
+    for x, y in spots:
+        box = (x - FIT_MARGIN, y - FIT_MARGIN, x + width + FIT_MARGIN, y + height + FIT_MARGIN)
+        if not np.any((shapes[:, 0] < box[2]) & (shapes[:, 2] > box[0])
+                      & (shapes[:, 1] < box[3]) & (shapes[:, 3] > box[1])):
+            return units.snap(x), units.snap(y)
+    raise RuntimeError(f"{block_cell.name}: no free spot of {width:.1f} x {height:.1f} um inside {inside}")
+
+
+def lift_points(board, block, port, net, spacing=2.0, most=12):
+    """Clear places for a via stack up to m5 along a port's net on its own metal, at least
+    `spacing` apart, the label's own shapes first."""
+    layer, boxes, _ = block.port(port)
+    joined = block.joined[port]
+    found = []
+    for box in list(boxes) + [b for b in joined if b not in boxes]:
+        along_x = box[2] - box[0] >= box[3] - box[1]
+        start, stop = (box[0], box[2]) if along_x else (box[1], box[3])
+        middle = units.snap((box[1] + box[3]) / 2 if along_x else (box[0] + box[2]) / 2)
+        at = units.snap(start + 0.2)
+        while at <= stop - 0.2 and len(found) < most:
+            x, y = (at, middle) if along_x else (middle, at)
+            if (all(abs(x - fx) + abs(y - fy) >= spacing for _, (fx, fy), _ in found)
+                    and board.fits([("via", layer, "m5", x, y)], net, joined)):
+                found.append(([("via", layer, "m5", x, y)], (x, y), joined))
+            at = units.snap(at + 0.1)
+    if not found:
+        raise RuntimeError(f"{block.name}.{port}: nowhere to lift it to m5")
+    return found
+
+
+def join(board, low, low_port, high, high_port, net):
+    """Two ports on one net: up on m5 from each, then an L on m5 between the two stacks."""
+    tried = 0
+    for low_route, (x_low, y_low), low_allowed in lift_points(board, low, low_port, net):
+        for high_route, (x_high, y_high), high_allowed in lift_points(board, high, high_port, net):
+            allowed = low_allowed + high_allowed
+            up_first = [("rect", "m5", vbox(x_low, y_low, y_high, M5_WIDTH)),
+                        ("rect", "m5", hbox(x_low, x_high, y_high, M5_WIDTH))]
+            across_first = [("rect", "m5", hbox(x_low, x_high, y_low, M5_WIDTH)),
+                            ("rect", "m5", vbox(x_high, y_low, y_high, M5_WIDTH))]
+            for shape in (up_first, across_first):
+                tried += 1
+                if board.fits(low_route + high_route + shape, net, allowed):
+                    board.draw(low_route + high_route + shape, net, allowed)
+                    return
+    raise RuntimeError(f"{net}: no m5 path from {low.name}.{low_port} to {high.name}.{high_port} "
+                       f"({tried} tried)")
+
+
+def join_m3(board, left, left_port, right, right_port, net):
+    """Two facing ports on m3: across from the left one, a step on m4 in the gap, across to the right."""
+    _, left_boxes, (_, y_left) = left.port(left_port)
+    _, right_boxes, (_, y_right) = right.port(right_port)
+    x_from = max(b[2] for b in left_boxes) - 0.3
+    x_to = min(b[0] for b in right_boxes) + 0.3
+    y_left, y_right = units.snap(y_left), units.snap(y_right)
+    allowed = left.joined[left_port] + right.joined[right_port]
+    x = units.snap(left.box[2] + 0.6)
+    while x < right.box[0] - 0.6:
+        route = [("rect", "m3", hbox(x_from, x, y_left, STUB)), ("via", "m3", "m4", x, y_left),
+                 ("rect", "m4", vbox(x, y_left, y_right, TRACK)), ("via", "m3", "m4", x, y_right),
+                 ("rect", "m3", hbox(x, x_to, y_right, STUB))]
+        if board.fits(route, net, allowed):
+            board.draw(route, net, allowed)
+            return
+        x = units.snap(x + 0.1)
+    raise RuntimeError(f"{net}: no clear step between {left.name} and {right.name}")
+
+
 def draw():
     cells = {name: load(name) for name in MODULES}
     cell = gdstk.Cell("lintrel_channel")
@@ -366,6 +469,18 @@ def draw():
     sf = place(cell, blocks, cells["lintrel_sf"], gain.box[0] - OUTSF_CLEAR - (sf_box[1][0] - sf_box[0][0]),
                disc.box[3] + BLOCK_GAP)
     csa = place(cell, blocks, cells["lintrel_csa"], min(replica.box[0], sf.box[0]), sf.box[3] + BLOCK_GAP)
+
+    # the trim DAC in the free space left of the discriminator's trim pins, the injection
+    # circuit as near the preamplifier's IN as the free space allows
+    inside = (min(b.box[0] for b in blocks), min(b.box[1] for b in blocks),
+              max(b.box[2] for b in blocks), max(b.box[3] for b in blocks))
+    tdac_cell, inj_cell = cells["lintrel_tdac"], cells["lintrel_inj"]
+    _, _, (x_tra, y_tra) = disc.port("TRA")
+    tdac_width = tdac_cell.bounding_box()[1][0] - tdac_cell.bounding_box()[0][0]
+    tdac = place(cell, blocks, tdac_cell,
+                 *free_spot(blocks, tdac_cell, (disc.box[0] - tdac_width - 4.0, y_tra - 10.0), inside))
+    _, _, (x_in, y_in) = csa.port("IN")
+    inj = place(cell, blocks, inj_cell, *free_spot(blocks, inj_cell, (x_in, y_in), inside))
     board = Board(cell, blocks)
     bus = Bus(board, min(block.box[0] for block in blocks) - BUS_GAP, ["out1"] + PINS)
 
@@ -416,11 +531,41 @@ def draw():
                        ("rect", "m5", hbox(x_out, x_in, y_in, M5_WIDTH))]
     board.draw(route, "outsf", allowed + sf.joined["OUTSF"])
 
+    # the trim currents across to the discriminator, and Cinj's top plate to IN
+    for port in ("TRA", "TRB"):
+        join_m3(board, tdac, port, disc, port, port.lower())
+    low, high = sorted([(inj, "IN"), (csa, "IN")], key=lambda side: side[0].port(side[1])[2][1])
+    join(board, *low, *high, "IN")
+
+    # supplies and enable of the new blocks from their neighbours, up and across on m5
+    named = {block.name: block for block in blocks}
+    for name, neighbours in FED_BY.items():
+        for port in ("VDD", "VSS", "EN"):
+            for number, neighbour in enumerate(neighbours, start=1):
+                ends = sorted([(named[name], port), (named[neighbour], port)],
+                              key=lambda side: side[0].port(side[1])[2][1])
+                try:
+                    join(board, *ends[0], *ends[1], port)
+                    break
+                except RuntimeError:
+                    if number == len(neighbours):
+                        raise
+
+    # static pins labelled where they are
+    for name, ports in LOCAL_PINS.items():
+        for port in ports:
+            layer, _, (x, y) = named[name].port(port)
+            units.label(cell, layer, x, y, port)
+
     # every other port to its bus track, rails first so that pins step round their taps
     done = {("lintrel_replica", "VFB2"), ("lintrel_gain", "VFB2"), ("lintrel_replica", "VREF"),
             ("lintrel_gain", "VREF"),
             ("lintrel_sf", "OUTSF"), ("lintrel_gain", "OUTSF"), ("lintrel_gain", "OUT2"),
-            ("lintrel_disc", "OUT2"), ("lintrel_csa", "IN")}
+            ("lintrel_disc", "OUT2"), ("lintrel_csa", "IN"), ("lintrel_inj", "IN"),
+            ("lintrel_disc", "TRA"), ("lintrel_disc", "TRB"), ("lintrel_tdac", "TRA"),
+            ("lintrel_tdac", "TRB")}
+    done |= {(name, port) for name, ports in LOCAL_PINS.items() for port in ports}
+    done |= {(name, port) for name in FED_BY for port in ("VDD", "VSS", "EN")}
     for rails in (True, False):
         for block in blocks:
             for port, net in NETS[block.name].items():
