@@ -48,7 +48,7 @@ LOCAL_PINS = {"lintrel_disc": ["MASK"],
               "lintrel_inj": ["CAL", "CALREST", "INJEN"]}
 
 # the new blocks take their supplies and enable from the first neighbour that m5 reaches
-FED_BY = {"lintrel_tdac": ["lintrel_disc", "lintrel_gain", "lintrel_sf"],
+FED_BY = {"lintrel_tdac": ["lintrel_disc", "lintrel_csa", "lintrel_sf", "lintrel_gain"],
           "lintrel_inj": ["lintrel_csa", "lintrel_sf"]}
 
 # each block's ports, to the channel's nets
@@ -77,6 +77,8 @@ MODULES = {"lintrel_csa": "csa", "lintrel_sf": "sf", "lintrel_gain": "gain",
 # the new blocks keep this far from every shape of the blocks already placed
 FIT_MARGIN = 2.0
 FIT_STEP = 0.5
+# the trim DAC may be turned a quarter, to fit beside the preamplifier
+TURNS = (0.0, np.pi / 2)
 
 
 def touch(a, b):
@@ -106,11 +108,17 @@ def connected(boxes, seeds):
 class Placed:
     """A block cell placed at an offset, with its ports and metal as boxes in channel coordinates."""
 
-    def __init__(self, cell, dx, dy):
+    def __init__(self, cell, dx, dy, rotation=0.0):
         self.cell = cell
         self.name = cell.name
         self.dx, self.dy = dx, dy
-        flat = cell.copy(cell.name + "_flat").flatten()
+        if rotation:
+            # geometry of the turned block, taken at the origin like an unturned one
+            turned = gdstk.Cell(cell.name + "_turned")
+            turned.add(gdstk.Reference(cell, (0, 0), rotation=rotation))
+            flat = turned.flatten()
+        else:
+            flat = cell.copy(cell.name + "_flat").flatten()
         self.metal = {layer: [] for layer in METAL_LAYERS}
         self.capm = [tuple(v for point in polygon.bounding_box() for v in point) for polygon in flat.polygons
                      if (polygon.layer, polygon.datatype) == CAPM]
@@ -124,7 +132,7 @@ class Placed:
                                 in (polygon.bounding_box() for polygon in flat.polygons)]).reshape(-1, 4)
         self.ports = {}
         self.joined = {}
-        for text in cell.labels:
+        for text in flat.labels:
             layer = PIN_LAYER.get(text.layer)
             if layer is None:
                 continue
@@ -134,7 +142,7 @@ class Placed:
                 raise RuntimeError(f"{self.name}: port {text.text} has no {layer} under its label")
             self.ports[text.text] = (layer, boxes, (x, y))
             self.joined[text.text] = connected(self.metal[layer], boxes)
-        (x0, y0), (x1, y1) = cell.bounding_box()
+        (x0, y0), (x1, y1) = flat.bounding_box()
         self.box = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
 
     def port(self, name):
@@ -185,11 +193,21 @@ class Board:
         self.cell = cell
         self.blocks = blocks
         self.own = {layer: [] for layer in METAL_LAYERS}
+        self.refresh()
+
+    def refresh(self):
+        """Take in the metal of every block placed so far."""
+        self.metal = {}
+        for layer in METAL_LAYERS:
+            boxes = [(block.name, other) for block in self.blocks for other in block.metal[layer]]
+            self.metal[layer] = (boxes, np.array([other for _, other in boxes]).reshape(-1, 4))
 
     def clashes(self, layer, box, net, allowed=()):
         space = SPACE[layer]
-        found = [(block.name, other) for block in self.blocks for other in block.metal[layer]
-                 if other not in allowed and near(box, other, space)]
+        boxes, array = self.metal[layer]
+        close = np.nonzero((array[:, 0] < box[2] + space) & (box[0] < array[:, 2] + space)
+                           & (array[:, 1] < box[3] + space) & (box[1] < array[:, 3] + space))[0]
+        found = [boxes[k] for k in close if boxes[k][1] not in allowed]
         found += [(other_net, other) for other, other_net in self.own[layer]
                   if other_net != net and near(box, other, space)]
         if layer == "m3":
@@ -355,12 +373,20 @@ def load(name):
     return cell
 
 
-def place(cell, blocks, block_cell, x, y):
-    """Place a block with its bounding box's lower-left corner at (x, y)."""
-    (x0, y0), _ = block_cell.bounding_box()
+def turned_box(block_cell, rotation):
+    if not rotation:
+        return block_cell.bounding_box()
+    turned = gdstk.Cell("turned")
+    turned.add(gdstk.Reference(block_cell, (0, 0), rotation=rotation))
+    return turned.bounding_box()
+
+
+def place(cell, blocks, block_cell, x, y, rotation=0.0):
+    """Place a block, turned by `rotation`, with its bounding box's lower-left corner at (x, y)."""
+    (x0, y0), _ = turned_box(block_cell, rotation)
     dx, dy = units.snap(x - x0), units.snap(y - y0)
-    cell.add(gdstk.Reference(block_cell, (dx, dy)))
-    placed = Placed(block_cell, dx, dy)
+    cell.add(gdstk.Reference(block_cell, (dx, dy), rotation=rotation))
+    placed = Placed(block_cell, dx, dy, rotation)
     blocks.append(placed)
     return placed
 
@@ -374,25 +400,58 @@ def offset(cell, blocks, block_cell, anchor, shift):
     return placed
 
 
-def free_spot(blocks, block_cell, target, inside):
-    """The lower-left corner nearest `target` at which the block's box, FIT_MARGIN larger, meets no
-    shape of the blocks already placed and stays inside the box `inside`."""
-    (x0, y0), (x1, y1) = block_cell.bounding_box()
-    width, height = x1 - x0, y1 - y0
-    shapes = np.vstack([block.shapes for block in blocks])
-    xs = np.arange(inside[0], inside[2] - width + 1e-9, FIT_STEP)
-    ys = np.arange(inside[1], inside[3] - height + 1e-9, FIT_STEP)
-    spots = sorted(((x, y) for x in xs for y in ys),
-                   key=lambda spot: (spot[0] - target[0]) ** 2 + (spot[1] - target[1]) ** 2)
-    for x, y in spots:
-        box = (x - FIT_MARGIN, y - FIT_MARGIN, x + width + FIT_MARGIN, y + height + FIT_MARGIN)
-        if not np.any((shapes[:, 0] < box[2]) & (shapes[:, 2] > box[0])
-                      & (shapes[:, 1] < box[3]) & (shapes[:, 3] > box[1])):
-            return units.snap(x), units.snap(y)
-    raise RuntimeError(f"{block_cell.name}: no free spot of {width:.1f} x {height:.1f} um inside {inside}")
+def free_spot(blocks, block_cell, target, turns=(0.0,), kept_out=()):
+    """Where to put a block, and how far to turn it: where its box, FIT_MARGIN larger, meets no
+    shape of the blocks already placed and no box of `kept_out`, at the least growth of the blocks' outline and then
+    nearest `target`. Returns (x, y, rotation), (x, y) the box's lower-left corner."""
+    outline = (min(b.box[0] for b in blocks), min(b.box[1] for b in blocks),
+               max(b.box[2] for b in blocks), max(b.box[3] for b in blocks))
+    area = (outline[2] - outline[0]) * (outline[3] - outline[1])
+    sizes = []
+    for rotation in turns:
+        (x0, y0), (x1, y1) = turned_box(block_cell, rotation)
+        sizes.append((rotation, x1 - x0, y1 - y0))
+    reach = max(max(w, h) for _, w, h in sizes) + 2 * FIT_MARGIN + FIT_STEP
+    gx0, gy0 = outline[0] - reach, outline[1] - reach
+    columns = int(np.ceil((outline[2] - outline[0] + 2 * reach) / FIT_STEP)) + 1
+    rows = int(np.ceil((outline[3] - outline[1] + 2 * reach) / FIT_STEP)) + 1
+
+    # occupied grid cells, each shape grown to whole cells
+    taken = np.zeros((rows, columns), dtype=np.int32)
+    for shapes in [block.shapes for block in blocks] + [kept_out]:
+        for x0, y0, x1, y1 in shapes:
+            i0, i1 = int(np.floor((y0 - gy0) / FIT_STEP)), int(np.ceil((y1 - gy0) / FIT_STEP))
+            j0, j1 = int(np.floor((x0 - gx0) / FIT_STEP)), int(np.ceil((x1 - gx0) / FIT_STEP))
+            taken[max(i0, 0):i1, max(j0, 0):j1] = 1
+    table = np.zeros((rows + 1, columns + 1), dtype=np.int64)
+    table[1:, 1:] = taken.cumsum(0).cumsum(1)
+
+    best = None
+    for rotation, width, height in sizes:
+        # the box with its margin, in whole cells, at every lower-left cell
+        wide = int(np.ceil((width + 2 * FIT_MARGIN) / FIT_STEP)) + 1
+        tall = int(np.ceil((height + 2 * FIT_MARGIN) / FIT_STEP)) + 1
+        count = (table[tall:, wide:] - table[:-tall, wide:] - table[tall:, :-wide] + table[:-tall, :-wide])
+        i, j = np.nonzero(count == 0)
+        if i.size == 0:
+            continue
+        x = gx0 + j * FIT_STEP + FIT_MARGIN + FIT_STEP
+        y = gy0 + i * FIT_STEP + FIT_MARGIN + FIT_STEP
+        grown = ((np.maximum(outline[2], x + width) - np.minimum(outline[0], x))
+                 * (np.maximum(outline[3], y + height) - np.minimum(outline[1], y)) - area)
+        distance = (x - target[0]) ** 2 + (y - target[1]) ** 2
+        k = np.lexsort((distance, np.round(grown, 1)))[0]
+        candidate = (round(float(grown[k]), 1), float(distance[k]), float(x[k]), float(y[k]), rotation)
+        if best is None or candidate[:2] < best[:2]:
+            best = candidate
+    if best is None:
+        raise RuntimeError(f"{block_cell.name}: no free spot")
+    print(f"channel: {block_cell.name} at ({best[2]:.1f}, {best[3]:.1f}), turned {np.degrees(best[4]):.0f} deg, "
+          f"outline {best[0]:.0f} um^2 larger", flush=True)
+    return units.snap(best[2]), units.snap(best[3]), best[4]
 
 
-def lift_points(board, block, port, net, spacing=2.0, most=12):
+def lift_points(board, block, port, net, spacing=2.0, most=40):
     """Clear places for a via stack up to m5 along a port's net on its own metal, at least
     `spacing` apart, the label's own shapes first."""
     layer, boxes, _ = block.port(port)
@@ -414,23 +473,49 @@ def lift_points(board, block, port, net, spacing=2.0, most=12):
     return found
 
 
+def routes(board, low, low_port, high, high_port, net):
+    """Every m5 path between two ports that fits: a stack up from each, then an L between them."""
+    pairs = [(low_point, high_point) for low_point in lift_points(board, low, low_port, net)
+             for high_point in lift_points(board, high, high_port, net)]
+    # shortest first, so that each net takes as little of m5 as it can
+    pairs.sort(key=lambda pair: abs(pair[0][1][0] - pair[1][1][0]) + abs(pair[0][1][1] - pair[1][1][1]))
+    for (low_route, (x_low, y_low), low_allowed), (high_route, (x_high, y_high), high_allowed) in pairs:
+        allowed = low_allowed + high_allowed
+        up_first = [("rect", "m5", vbox(x_low, y_low, y_high, M5_WIDTH)),
+                    ("rect", "m5", hbox(x_low, x_high, y_high, M5_WIDTH))]
+        across_first = [("rect", "m5", hbox(x_low, x_high, y_low, M5_WIDTH)),
+                        ("rect", "m5", vbox(x_high, y_low, y_high, M5_WIDTH))]
+        for shape in (up_first, across_first):
+            if board.fits(low_route + high_route + shape, net, allowed):
+                yield low_route + high_route + shape, allowed
+
+
+def by_height(*sides):
+    return sorted(sides, key=lambda side: side[0].port(side[1])[2][1])
+
+
 def join(board, low, low_port, high, high_port, net):
-    """Two ports on one net: up on m5 from each, then an L on m5 between the two stacks."""
-    tried = 0
-    for low_route, (x_low, y_low), low_allowed in lift_points(board, low, low_port, net):
-        for high_route, (x_high, y_high), high_allowed in lift_points(board, high, high_port, net):
-            allowed = low_allowed + high_allowed
-            up_first = [("rect", "m5", vbox(x_low, y_low, y_high, M5_WIDTH)),
-                        ("rect", "m5", hbox(x_low, x_high, y_high, M5_WIDTH))]
-            across_first = [("rect", "m5", hbox(x_low, x_high, y_low, M5_WIDTH)),
-                            ("rect", "m5", vbox(x_high, y_low, y_high, M5_WIDTH))]
-            for shape in (up_first, across_first):
-                tried += 1
-                if board.fits(low_route + high_route + shape, net, allowed):
-                    board.draw(low_route + high_route + shape, net, allowed)
-                    return
-    raise RuntimeError(f"{net}: no m5 path from {low.name}.{low_port} to {high.name}.{high_port} "
-                       f"({tried} tried)")
+    """Two ports on one net joined on m5."""
+    for route, allowed in routes(board, low, low_port, high, high_port, net):
+        board.draw(route, net, allowed)
+        return
+    raise RuntimeError(f"{net}: no m5 path from {low.name}.{low_port} to {high.name}.{high_port}")
+
+
+def join_pair(board, first, second):
+    """Two nets, each ((block, port), (block, port), net), joined on m5 so that both fit."""
+    for route, allowed in routes(board, *first[0], *first[1], first[2]):
+        boxes = [(box, first[2]) for box in expand(route)]
+        for layer_box in boxes:
+            board.own[layer_box[0][0]].append((layer_box[0][1], first[2]))
+        found = next(routes(board, *second[0], *second[1], second[2]), None)
+        for layer_box in boxes:
+            board.own[layer_box[0][0]].remove((layer_box[0][1], first[2]))
+        if found:
+            board.draw(route, first[2], allowed)
+            board.draw(found[0], second[2], found[1])
+            return
+    raise RuntimeError(f"{first[2]} and {second[2]}: no pair of m5 paths")
 
 
 def join_m3(board, left, left_port, right, right_port, net):
@@ -470,17 +555,6 @@ def draw():
                disc.box[3] + BLOCK_GAP)
     csa = place(cell, blocks, cells["lintrel_csa"], min(replica.box[0], sf.box[0]), sf.box[3] + BLOCK_GAP)
 
-    # the trim DAC in the free space left of the discriminator's trim pins, the injection
-    # circuit as near the preamplifier's IN as the free space allows
-    inside = (min(b.box[0] for b in blocks), min(b.box[1] for b in blocks),
-              max(b.box[2] for b in blocks), max(b.box[3] for b in blocks))
-    tdac_cell, inj_cell = cells["lintrel_tdac"], cells["lintrel_inj"]
-    _, _, (x_tra, y_tra) = disc.port("TRA")
-    tdac_width = tdac_cell.bounding_box()[1][0] - tdac_cell.bounding_box()[0][0]
-    tdac = place(cell, blocks, tdac_cell,
-                 *free_spot(blocks, tdac_cell, (disc.box[0] - tdac_width - 4.0, y_tra - 10.0), inside))
-    _, _, (x_in, y_in) = csa.port("IN")
-    inj = place(cell, blocks, inj_cell, *free_spot(blocks, inj_cell, (x_in, y_in), inside))
     board = Board(cell, blocks)
     bus = Bus(board, min(block.box[0] for block in blocks) - BUS_GAP, ["out1"] + PINS)
 
@@ -531,21 +605,47 @@ def draw():
                        ("rect", "m5", hbox(x_out, x_in, y_in, M5_WIDTH))]
     board.draw(route, "outsf", allowed + sf.joined["OUTSF"])
 
+    # every other port to its bus track, rails first so that pins step round their taps
+    done = {("lintrel_replica", "VFB2"), ("lintrel_gain", "VFB2"), ("lintrel_replica", "VREF"),
+            ("lintrel_gain", "VREF"),
+            ("lintrel_sf", "OUTSF"), ("lintrel_gain", "OUTSF"), ("lintrel_gain", "OUT2"),
+            ("lintrel_disc", "OUT2"), ("lintrel_csa", "IN"), ("lintrel_disc", "TRA"),
+            ("lintrel_disc", "TRB"), ("lintrel_disc", "MASK")}
+    for rails in (True, False):
+        for block in blocks:
+            for port, net in NETS[block.name].items():
+                if (block.name, port) not in done and (net in ("VDD", "VSS")) == rails:
+                    exit_port(board, bus, block, port, net)
+
+    # the trim DAC and the injection circuit where they grow the outline least, clear of the
+    # routes and the bus, the DAC near the discriminator's trim pins and the other near IN
+    kept_out = [box for layer in METAL_LAYERS for box, _ in board.own[layer]]
+    kept_out.append((min(bus.x.values()) - POWER_TRACK, -1e3, max(bus.x.values()) + POWER_TRACK, 1e3))
+    tdac_cell, inj_cell = cells["lintrel_tdac"], cells["lintrel_inj"]
+    _, _, (x_tra, y_tra) = disc.port("TRA")
+    tdac = place(cell, blocks, tdac_cell, *free_spot(blocks, tdac_cell, (x_tra, y_tra), TURNS, kept_out))
+    _, _, (x_in, y_in) = csa.port("IN")
+    inj = place(cell, blocks, inj_cell, *free_spot(blocks, inj_cell, (x_in, y_in), kept_out=kept_out))
+    board.refresh()
+
     # the trim currents across to the discriminator, and Cinj's top plate to IN
-    for port in ("TRA", "TRB"):
-        join_m3(board, tdac, port, disc, port, port.lower())
-    low, high = sorted([(inj, "IN"), (csa, "IN")], key=lambda side: side[0].port(side[1])[2][1])
+    try:
+        for port in ("TRA", "TRB"):
+            join_m3(board, tdac, port, disc, port, port.lower())
+    except RuntimeError:
+        join_pair(board, (*by_height((disc, "TRA"), (tdac, "TRA")), "tra"),
+                  (*by_height((disc, "TRB"), (tdac, "TRB")), "trb"))
+    low, high = by_height((inj, "IN"), (csa, "IN"))
     join(board, *low, *high, "IN")
 
     # supplies and enable of the new blocks from their neighbours, up and across on m5
     named = {block.name: block for block in blocks}
     for name, neighbours in FED_BY.items():
-        for port in ("VDD", "VSS", "EN"):
+        for port in ("EN", "VDD", "VSS"):
             for number, neighbour in enumerate(neighbours, start=1):
-                ends = sorted([(named[name], port), (named[neighbour], port)],
-                              key=lambda side: side[0].port(side[1])[2][1])
+                low, high = by_height((named[name], port), (named[neighbour], port))
                 try:
-                    join(board, *ends[0], *ends[1], port)
+                    join(board, *low, *high, port)
                     break
                 except RuntimeError:
                     if number == len(neighbours):
@@ -557,20 +657,6 @@ def draw():
             layer, _, (x, y) = named[name].port(port)
             units.label(cell, layer, x, y, port)
 
-    # every other port to its bus track, rails first so that pins step round their taps
-    done = {("lintrel_replica", "VFB2"), ("lintrel_gain", "VFB2"), ("lintrel_replica", "VREF"),
-            ("lintrel_gain", "VREF"),
-            ("lintrel_sf", "OUTSF"), ("lintrel_gain", "OUTSF"), ("lintrel_gain", "OUT2"),
-            ("lintrel_disc", "OUT2"), ("lintrel_csa", "IN"), ("lintrel_inj", "IN"),
-            ("lintrel_disc", "TRA"), ("lintrel_disc", "TRB"), ("lintrel_tdac", "TRA"),
-            ("lintrel_tdac", "TRB")}
-    done |= {(name, port) for name, ports in LOCAL_PINS.items() for port in ports}
-    done |= {(name, port) for name in FED_BY for port in ("VDD", "VSS", "EN")}
-    for rails in (True, False):
-        for block in blocks:
-            for port, net in NETS[block.name].items():
-                if (block.name, port) not in done and (net in ("VDD", "VSS")) == rails:
-                    exit_port(board, bus, block, port, net)
     bus.finish(PINS)
 
     # IN stays on its m3 stub at the preamplifier's edge, for the bump above
