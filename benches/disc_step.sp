@@ -1,6 +1,6 @@
 * disc_step: discriminator delay from an OUT2 step past VTH to HIT
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 vref=1.10 vthr=35.9m od=100m ibdisc=0.4u
+.param vdd=1.8 vref=1.10 vthr=35.9m od=100m ibdisc=0.4u itrim=0.2u
 .include ../netlists/lintrel_disc.sp
 .csparam vddv={vdd}
 
@@ -20,6 +20,10 @@ cvth vth 0 1p
 iibdisc vdd ibdisc {ibdisc}
 ribdisc vdd ibdisc 100meg
 cibdisc ibdisc 0 1p
+
+* trim DAC at its middle code: half its total current from each trim input
+itra tra 0 {itrim}
+itrb trb 0 {itrim}
 
 xdisc out2 vth hit ibdisc tra trb mask en vdd 0 lintrel_disc
 vmask mask 0 0

@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc
-.param en=0 rshunt=1e15 ibcsa=0 iff=0 ibsf=0 ibgain=0 irep=0 ibdisc=0
+.param en=0 rshunt=1e15 ibcsa=0 iff=0 ibsf=0 ibgain=0 irep=0 ibdisc=0 itrim=0
 
 .control
 set num_threads=1

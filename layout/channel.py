@@ -193,6 +193,8 @@ class Board:
         self.cell = cell
         self.blocks = blocks
         self.own = {layer: [] for layer in METAL_LAYERS}
+        # with strict set, a shape of the port's own net must be touched or kept clear as well
+        self.strict = False
         self.refresh()
 
     def refresh(self):
@@ -207,12 +209,17 @@ class Board:
         boxes, array = self.metal[layer]
         close = np.nonzero((array[:, 0] < box[2] + space) & (box[0] < array[:, 2] + space)
                            & (array[:, 1] < box[3] + space) & (box[1] < array[:, 3] + space))[0]
-        found = [boxes[k] for k in close if boxes[k][1] not in allowed]
+        found = [boxes[k] for k in close if boxes[k][1] not in allowed
+                 or (self.strict and not touch(box, boxes[k][1]))]
+        # another route of the same net must touch this one or keep the spacing, or it leaves a notch
         found += [(other_net, other) for other, other_net in self.own[layer]
-                  if other_net != net and near(box, other, space)]
+                  if near(box, other, space) and (other_net != net or not touch(box, other))]
         if layer == "m3":
             found += [(block.name + " capm", other) for block in self.blocks for other in block.capm
                       if near(box, other, CAPM_SPACE)]
+        if layer == "m4":
+            found += [(block.name + " capm", other) for block in self.blocks for other in block.capm
+                      if near(box, other, SPACE["m4"])]
         return found
 
     def fits(self, route, net, allowed=()):
@@ -469,6 +476,19 @@ def lift_points(board, block, port, net, spacing=2.0, most=40):
                 found.append(([("via", layer, "m5", x, y)], (x, y), joined))
             at = units.snap(at + 0.1)
     if not found:
+        # out from the label's shape on its own metal, and up at the end
+        box = boxes[0]
+        x_mid, y_mid = units.snap((box[0] + box[2]) / 2), units.snap((box[1] + box[3]) / 2)
+        for reach in (1.5, 2.5, 3.5):
+            # each run overlaps the shape by its own half width only, to stay clear of what it leaves
+            for x, y, start in ((box[2] + reach, y_mid, box[2]), (box[0] - reach, y_mid, box[0]),
+                                (x_mid, box[3] + reach, box[3]), (x_mid, box[1] - reach, box[1])):
+                x, y = units.snap(x), units.snap(y)
+                run = hbox(x, start, y, STUB) if y == y_mid else vbox(x, y, start, STUB)
+                route = [("rect", layer, run), ("via", layer, "m5", x, y)]
+                if board.fits(route, net, joined):
+                    found.append((route, (x, y), joined))
+    if not found:
         raise RuntimeError(f"{block.name}.{port}: nowhere to lift it to m5")
     return found
 
@@ -627,6 +647,7 @@ def draw():
     _, _, (x_in, y_in) = csa.port("IN")
     inj = place(cell, blocks, inj_cell, *free_spot(blocks, inj_cell, (x_in, y_in), kept_out=kept_out))
     board.refresh()
+    board.strict = True
 
     # the trim currents across to the discriminator, and Cinj's top plate to IN
     try:

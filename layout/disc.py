@@ -24,41 +24,39 @@ UNITS = {
     "xmb_diode": (N, 1, 2, "IBDISC", "IBDISC", "VSS"),
     "xmb_sink1": (N, 1, 2, "o2", "IBDISC", "VSS"),
     "xmb_sink2": (N, 1, 2, "o2", "IBDISC", "VSS"),
-    "xmb_sink3": (N, 1, 2, "o2", "IBDISC", "VSS"),
-    "xmbuf_la1": (PLVT, 2, 8, "bufmir", "bufmir", "VDD"),
-    "xmbuf_la2": (PLVT, 2, 8, "bufmir", "bufmir", "VDD"),
-    "xmbuf_lb1": (PLVT, 2, 8, "out2b", "bufmir", "VDD"),
-    "xmbuf_lb2": (PLVT, 2, 8, "out2b", "bufmir", "VDD"),
-    "xml_a1": (PLVT, 4, 4, "pmir", "pmir", "VDD"),
-    "xml_a2": (PLVT, 4, 4, "pmir", "pmir", "VDD"),
-    "xml_b1": (PLVT, 4, 4, "o1", "pmir", "VDD"),
-    "xml_b2": (PLVT, 4, 4, "o1", "pmir", "VDD"),
-    "xmhys_b": (PLVT, 0.42, 8, "o1", "pmir", "hys_b"),
-    "xmhys_bsw": (P, 0.42, 0.15, "hys_b", "HIT", "VDD"),
-    "xmhys_a": (PLVT, 0.42, 8, "pmir", "pmir", "hys_a"),
-    "xmhys_asw": (P, 0.42, 0.15, "hys_a", "o2b", "VDD"),
-    "xmp_gain2": (PLVT, 0.42, 0.5, "o2", "o1", "VDD"),
+    "xmbuf_la1": (PLVT, 2, 8, "TRA", "TRA", "VDD"),
+    "xmbuf_la2": (PLVT, 2, 8, "TRA", "TRA", "VDD"),
+    "xmbuf_lb1": (PLVT, 2, 8, "TRB", "TRA", "VDD"),
+    "xmbuf_lb2": (PLVT, 2, 8, "TRB", "TRA", "VDD"),
+    "xml_a1": (PLVT, 0.42, 4, "ca", "ca", "VDD"),
+    "xml_a2": (PLVT, 0.42, 4, "ca", "ca", "VDD"),
+    "xml_b1": (PLVT, 0.42, 4, "cb", "ca", "VDD"),
+    "xml_b2": (PLVT, 0.42, 4, "cb", "ca", "VDD"),
+    "xmp_gain2": (PLVT, 1, 0.5, "o2", "cb", "VDD"),
     "xminv_p": (P, 0.42, 0.5, "o2b", "o2", "VDD"),
     "xminv_n": (N, 0.42, 0.5, "o2b", "o2", "VSS"),
-    "xmhit_p1": (P, 0.84, 0.15, "hit_p", "o2b", "VDD"),
-    "xmhit_p2": (P, 0.84, 0.15, "HIT", "enb", "hit_p"),
+    "xmhit_p1": (P, 1.26, 0.15, "hit_p", "o2b", "VDD"),
+    "xmhit_p2": (P, 1.26, 0.15, "hit_q", "enb", "hit_p"),
+    "xmhit_p3": (P, 1.26, 0.15, "HIT", "MASK", "hit_q"),
     "xmhit_n": (N, 0.42, 0.15, "HIT", "o2b", "VSS"),
     "xmhit_off": (N, 0.42, 0.15, "HIT", "enb", "VSS"),
+    "xmhit_mask": (N, 0.42, 0.15, "HIT", "MASK", "VSS"),
+    "xmhit_qoff": (N, 0.42, 0.15, "hit_q", "enb", "VSS"),
     "xmb_off": (N, 0.42, 0.15, "IBDISC", "enb", "VSS"),
-    "xmbuf_moff": (P, 0.42, 0.15, "bufmir", "EN", "VDD"),
-    "xmbuf_ooff": (P, 0.42, 0.15, "out2b", "EN", "VDD"),
-    "xml_off": (P, 0.42, 0.15, "pmir", "EN", "VDD"),
-    "xmo1_off": (P, 0.42, 0.15, "o1", "EN", "VDD"),
+    "xmbuf_moff": (P, 0.42, 0.15, "TRA", "EN", "VDD"),
+    "xmbuf_ooff": (P, 0.42, 0.15, "TRB", "EN", "VDD"),
+    "xml_off": (P, 0.42, 0.15, "ca", "EN", "VDD"),
+    "xmo1_off": (P, 0.42, 0.15, "cb", "EN", "VDD"),
     "xmo2_off": (P, 0.42, 0.15, "o2", "EN", "VDD"),
 }
 for i in range(1, 7):
     UNITS[f"xmb_tail{i}"] = (N, 1, 2, "tail", "IBDISC", "VSS")
     UNITS[f"xmb_buf{i}"] = (N, 1, 2, "buftail", "IBDISC", "VSS")
 for i in range(1, 5):
-    UNITS[f"xmbuf_in{i}"] = (N, 3, 1, "bufmir", "OUT2", "buftail")
-    UNITS[f"xmbuf_fb{i}"] = (N, 3, 1, "out2b", "out2b", "buftail")
-    UNITS[f"xmin_a{i}"] = (N, 6, 1, "pmir", "out2b", "tail")
-    UNITS[f"xmin_b{i}"] = (N, 6, 1, "o1", "VTH", "tail")
+    UNITS[f"xmbuf_in{i}"] = (N, 3, 1, "TRA", "OUT2", "buftail")
+    UNITS[f"xmbuf_fb{i}"] = (N, 3, 1, "TRB", "TRB", "buftail")
+    UNITS[f"xmin_a{i}"] = (N, 1.5, 4, "ca", "TRB", "tail")
+    UNITS[f"xmin_b{i}"] = (N, 1.5, 4, "cb", "VTH", "tail")
 
 
 class Router:
@@ -201,6 +199,11 @@ def row(cell, router, y, groups, below, above, gate_pins=True):
 def draw():
     cell = gdstk.Cell("lintrel_disc")
     router = Router(cell)
+
+    # track order: keep cb off ca and o2, whose swings would multiply its capacitance
+    router.nets["c5"] = ["TRB", "OUT2", "TRA", "cb", "VTH", "ca"]
+    router.nets["c6"] = ["ca", "hit_q", "cb", "hit_p"]
+    router.nets["c7"] = ["cb", "o2b", "EN", "ca", "MASK", "enb", "hit_p", "hit_q", "HIT", "o2"]
     vss, vdd = [], []
 
     # bias units interdigitated around the pin diode, dummies at the ends
@@ -229,47 +232,49 @@ def draw():
     x_buffer = units.snap(width / 2 - 20.0)
     x_pair = units.snap(width / 2 + 0.5)
     quad_a = [(x_buffer, [("dn3", N, 3, 1), "xmbuf_in1", "xmbuf_fb1", "xmbuf_fb2", "xmbuf_in2", ("dn4", N, 3, 1)], GAP, 2),
-              (x_pair, [("dn5", N, 6, 1), "xmin_a1", "xmin_b1", "xmin_b2", "xmin_a2", ("dn6", N, 6, 1)], GAP, 2)]
+              (x_pair, [("dn5", N, 1.5, 4), "xmin_a1", "xmin_b1", "xmin_b2", "xmin_a2", ("dn6", N, 1.5, 4)], GAP)]
     quad_b = [(x_buffer, [("dn7", N, 3, 1), "xmbuf_fb3", "xmbuf_in3", "xmbuf_in4", "xmbuf_fb4", ("dn8", N, 3, 1)], GAP, 2),
-              (x_pair, [("dn9", N, 6, 1), "xmin_b3", "xmin_a3", "xmin_a4", "xmin_b4", ("dn10", N, 6, 1)], GAP, 2)]
+              (x_pair, [("dn9", N, 1.5, 4), "xmin_b3", "xmin_a3", "xmin_a4", "xmin_b4", ("dn10", N, 1.5, 4)], GAP)]
     y = router.channel("c3", y_channel, sources_off_rail(entries_of(quad_a), "VSS"))
-    _, strip, y_channel = row(cell, router, y, quad_a, "c3", "c4")
+    placed, strip, y_channel = row(cell, router, y, quad_a, "c3", "c4")
+    x_quad = max(unit.diffusion.x1 for unit in placed.values())
     vss.append(strip)
     y = router.channel("c4", y_channel, sources_off_rail(entries_of(quad_b), "VSS"))
     _, strip, y_channel = row(cell, router, y, quad_b, "c4", "c5")
     vss.append(strip)
 
     # comparator load ABBA, then the second stage and the pulls of its nodes
-    x_load = units.snap(x_pair + 9.8 - 14.9)
-    load = [(x_load, [("dp5", PLVT, 4, 4), "xml_a1", "xml_b1", "xml_b2", "xml_a2", ("dp6", PLVT, 4, 4)], GAP)]
+    x_load = units.snap(x_pair)
+    load = [(x_load, [("dp5", PLVT, 0.42, 4), "xml_a1", "xml_b1", "xml_b2", "xml_a2", ("dp6", PLVT, 0.42, 4)], GAP)]
     y = router.channel("c5", y_channel, sources_off_rail(entries_of(load), "VDD"))
     _, strip, y_channel = row(cell, router, y, load, "c5", "c6")
     vdd.append(strip)
 
-    # second stage over the middle of the load, so o1 stays short; hysteresis legs and pfet logic
-    logic_p = [(x_load - 8.5, ["xmhys_a", "xmhys_b"], SWITCH_GAP),
-               (x_load + 12.0, ["xmp_gain2"], SWITCH_GAP),
-               (x_load + 14.2, ["xmo1_off", "xmo2_off", "xml_off"], SWITCH_GAP),
-               (x_load + 19.6, ["xmhys_asw", "xmhys_bsw", "xminv_p", "xmhit_p1", "xmhit_p2", "xmen_p"], SWITCH_GAP)]
+    # second stage over the middle of the load, so cb stays short; then the pfet logic
+    logic_p = [(x_load + 13.0, ["xmp_gain2"], SWITCH_GAP),
+               (x_load + 15.6, ["xmo1_off", "xmo2_off", "xml_off"], SWITCH_GAP),
+               (x_load + 21.0, ["xminv_p", "xmhit_p1", "xmhit_p2", "xmhit_p3", "xmen_p"], SWITCH_GAP)]
     y = router.channel("c6", y_channel, sources_off_rail(entries_of(logic_p), "VDD"))
     _, strip, y_channel = row(cell, router, y, logic_p, "c6", "c7")
     vdd.append(strip)
 
     # second-stage sink and the nfet logic
-    logic_n = [(x_load + 6.0, ["xmb_sink1", "xmb_sink2", "xmb_sink3"], GAP),
-               (x_load + 16.0, ["xminv_n", "xmhit_n", "xmhit_off", "xmb_off", "xmen_n"], SWITCH_GAP)]
+    logic_n = [(x_load + 8.0, ["xmb_sink1", "xmb_sink2"], GAP),
+               (x_load + 16.0, ["xminv_n", "xmhit_n", "xmhit_off", "xmhit_mask", "xmhit_qoff", "xmb_off", "xmen_n"], SWITCH_GAP)]
     y = router.channel("c7", y_channel, sources_off_rail(entries_of(logic_n), "VSS"))
     _, strip, y_channel = row(cell, router, y, logic_n, "c7", "c8")
     vss.append(strip)
     router.channel("c8", y_channel)
 
-    # ports reach the left edge of their channels, except OUT2, which the gain stage must drive
+    # ports reach the left edge of their channels, except OUT2, which the gain stage must drive;
+    # TRA and TRB sit together on the left for the trim DAC
     x_left = -1.0
-    ports = (("c1", "IBDISC"), ("c4", "VTH"), ("c8", "HIT"), ("c8", "EN"))
+    ports = (("c1", "IBDISC"), ("c2", "TRA"), ("c3", "TRB"), ("c4", "VTH"), ("c8", "HIT"), ("c8", "EN"),
+             ("c8", "MASK"))
     for channel, net in ports:
         router.reach(channel, net, x_left)
     ports += (("c4", "OUT2"),)
-    x_right = max(x_load + 31.0, width)
+    x_right = max(x_load + 31.0, width, x_quad)
     router.draw(1.0, x_right - 1.0)
 
     # VSS: m1 up the left edge joins every p tap; VDD: m1 up the right edge joins the n taps
