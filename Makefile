@@ -89,7 +89,14 @@ datasheet: layout
 	    --samples 0 --out build/datasheet/$$bench -j 2 > build/datasheet/$$bench.log 2>&1; \
 	  status=$$?; grep -v '^row ' build/datasheet/$$bench.log; \
 	  if [ $$status -gt 1 ]; then echo "make datasheet: signoff sim $$bench ended with $$status" >&2; rc=1; fi; \
-	done; exit $$rc
+	done; \
+	echo "== signoff sim signoff/lintrel.toml tdac --samples 0 -j 4 (every corner) =="; \
+	rm -rf build/datasheet/tdac; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/lintrel.toml tdac --samples 0 \
+	  --out build/datasheet/tdac -j 4 > build/datasheet/tdac.log 2>&1; \
+	status=$$?; grep -v '^row ' build/datasheet/tdac.log; \
+	if [ $$status -gt 1 ]; then echo "make datasheet: signoff sim tdac ended with $$status" >&2; rc=1; fi; \
+	exit $$rc
 	$(PY) tools/datasheet.py
 
 clean:

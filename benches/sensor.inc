@@ -1,6 +1,6 @@
 * Lintrel sensor and bias model
-.param vref=1.10 vkrum=0.35 vthr=35.9m
-.param ibcsa=1.0u iff=0.6u ibsf=0.25u ibgain=0.4u irep=0.5u ibdisc=0.4u itrim=0.1u
+.param vref=1.10 vkrum=0.35 vthr=39.8m
+.param ibcsa=1.0u iff=0.6u ibsf=0.25u ibgain=0.4u irep=0.5u ibdisc=0.4u itrim=0.13u
 .param code=16 mask=0 injen=0 vcal={vdd-0.2} dcal=0 tcal=1u thold=2u calrate=0.09meg
 .param en=1 tq=1u rshunt=100meg enlow=1 ten=1n
 

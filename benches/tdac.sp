@@ -107,6 +107,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   if $failed = 0
     let trip = (vt - $vref_s)*1e3
     set trip$c = "$&trip"
+    echo "tdac: code $c trip $&trip mV"
     if $c > 0
       let step = trip - $prev
       if step lt $smin

@@ -61,6 +61,14 @@ def make_case(tmp_path):
     shutil.copy(CASES / "tot_walk.csv", model)
     shutil.copy(CASES / "cells.spice", model)
 
+    for number, corner in enumerate(["tt", "ss_cold", "ss_hot", "ff_cold"]):
+        trim = runs / f"tdac/spec/tdac/{corner}"
+        trim.mkdir(parents=True)
+        lsb = 0.9 + 0.05 * number
+        (trim / "run.log").write_text("".join(f"tdac: code {code} trip {lsb * (code - 16) - 1.0:.4f} mV\n"
+                                              for code in range(32)))
+        shutil.copy(CASES / "cells.spice", trim)
+
     table = tmp_path / "run/spec"
     table.mkdir(parents=True)
     for name in ["values.csv", "table.md"]:
@@ -75,7 +83,7 @@ def make_case(tmp_path):
     image.imsave(images / "lintrel_csa.png", np.zeros((4, 4)))
     return [
         "--pulse", str(runs / "pulse"), "--recovery", str(runs / "recovery"),
-        "--noise", str(runs / "noise"), "--model", str(runs / "model"),
+        "--noise", str(runs / "noise"), "--model", str(runs / "model"), "--tdac", str(runs / "tdac"),
         "--table", str(table), "--config", "tests/cases/datasheet/config.toml", "--root", str(ROOT),
         "--template", str(ROOT / "doc/datasheet.in.md"),
         "--images", str(images), "--out", str(tmp_path / "doc/datasheet.md"),
@@ -124,7 +132,9 @@ def test_builds_the_datasheet(tmp_path, capsys):
     assert "transistor channel at 1, 4, 10 and 30 fC" in text
     assert "At 1 fC the model gives 28.0 ns of walk and the\ntransistors 30.0 ns." in text
     assert "moves 0 mV peak to peak" in text
-    for name in ["pulse_out2", "gain", "recovery", "noise", "tot_walk"]:
+    assert "shifts the static trip by 0.90 mV a code at tt, over\n-14.4 to +13.5 mV" in text
+    assert "The least step over the four corners is\n0.90 mV, at tt." in text
+    for name in ["pulse_out2", "gain", "recovery", "noise", "tot_walk", "trim"]:
         png = tmp_path / "img" / f"{name}.png"
         assert f"](../img/{name}.png)" in text
         assert png.stat().st_size < 100_000
@@ -176,6 +186,13 @@ def test_model_rows_take_their_source_from_the_run():
     folder = ROOT / "tests/cases/datasheet/sources"
     assert datasheet.row_source(row, folder / "mixed") == "model against mixed"
     assert datasheet.row_source(row, folder / "schematic") == "model against schematic"
+
+
+def test_fails_on_a_trim_run_with_a_code_missing(tmp_path, capsys):
+    args = make_case(tmp_path)
+    path = tmp_path / "runs/tdac/spec/tdac/ss_hot/run.log"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "code 7 " not in line))
+    fails(args, capsys, "ss_hot", "codes 0 to 31")
 
 
 def test_fails_on_a_missing_run_folder(tmp_path, capsys):

@@ -27,6 +27,9 @@ RECOVERY_COMMAND = ("signoff sim signoff/lintrel.toml recovery --corner tt --sam
 NOISE_COMMAND = "signoff sim signoff/lintrel.toml noise --corner tt --samples 0 --out build/datasheet/noise -j 2"
 MODEL_COMMAND = "signoff sim signoff/lintrel.toml model --corner tt --samples 0 --out build/datasheet/model -j 2"
 TABLE_COMMAND = "signoff run signoff/lintrel.toml"
+TRIM_COMMAND = "signoff sim signoff/lintrel.toml tdac --samples 0 --out build/datasheet/tdac -j 4"
+TRIM_CODES = 32
+CORNER_NAMES = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 CORNER = "tt"
 GAIN_CHARGES_FC = [1, 2, 4, 8, 16, 30]
@@ -296,6 +299,38 @@ def noise_curve(folder, images):
         "noise_total_uv": f"{total_uv:.0f}",
         "noise_enc_e": f"{enc:.0f}",
         "noise_band": f"{hertz(frequency[0])} to {hertz(frequency[-1])}",
+    }
+
+
+def trim_curve(folder, images):
+    """The static threshold against the trim code at every corner, from the tdac bench's log."""
+    say(f"reading the trim DAC runs in {folder}")
+    curves = {}
+    for corner in CORNER_NAMES:
+        run = Path(folder) / "spec" / "tdac" / corner
+        text = read_text(run / "run.log", f"tdac run at {corner}")
+        found = re.findall(rf"(?m)^tdac: code (\d+) trip ({NUMBER}) mV\s*$", text)
+        codes = [int(code) for code, _ in found]
+        if codes != list(range(TRIM_CODES)):
+            raise DatasheetError(f"{run / 'run.log'}: the trips of codes 0 to {TRIM_CODES - 1} are not all "
+                                 f"there in order (found {len(codes)})")
+        curves[corner] = np.array([float(trip) for _, trip in found])
+    figure, (axis,) = new_figure()
+    for corner, trips in curves.items():
+        axis.plot(range(TRIM_CODES), trips - trips[16], marker=".", label=corner)
+    axis.set_xlabel("trim code (TRIM4..TRIM0)")
+    axis.set_ylabel("static trip less that at code 16 (mV at OUT2)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    save(figure, images / "trim.png")
+    steps = {corner: np.diff(trips) for corner, trips in curves.items()}
+    least = min(steps, key=lambda corner: steps[corner].min())
+    return {
+        "trim_lsb_tt": f"{np.mean(steps['tt']):.2f}",
+        "trim_range_tt": f"{curves['tt'][0] - curves['tt'][16]:.1f} to +{curves['tt'][31] - curves['tt'][16]:.1f}",
+        "trim_least_step": f"{steps[least].min():.2f}",
+        "trim_least_corner": least,
+        "trim_netlist": netlist_words(Path(folder) / "spec" / "tdac" / "tt"),
     }
 
 
@@ -689,6 +724,7 @@ def build(args):
         "noise_command": NOISE_COMMAND,
         "model_command": MODEL_COMMAND,
         "table_command": TABLE_COMMAND,
+        "trim_command": TRIM_COMMAND,
     }
     words.update(block_ports(root))
     words.update(results(args.table, config))
@@ -702,7 +738,8 @@ def build(args):
     words.update(recovery_curve(Path(args.recovery), images))
     words.update(noise_curve(Path(args.noise), images))
     words.update(model_curve(Path(args.model), images))
-    for name in ["pulse_out2", "gain", "recovery", "noise", "tot_walk"]:
+    words.update(trim_curve(Path(args.tdac), images))
+    for name in ["pulse_out2", "gain", "recovery", "noise", "tot_walk", "trim"]:
         words[f"img_{name}"] = os.path.relpath(images / f"{name}.png", out.parent)
 
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -713,7 +750,7 @@ def build(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     runs = ROOT / "build/datasheet"
-    for bench in ["pulse", "recovery", "noise", "model"]:
+    for bench in ["pulse", "recovery", "noise", "model", "tdac"]:
         parser.add_argument(f"--{bench}", default=str(runs / bench), help=f"signoff sim folder of {bench}")
     parser.add_argument("--table", default=str(ROOT / "build/signoff/lintrel/spec"),
                         help="spec folder of a whole signoff run (values.csv, table.md; report.json beside it)")

@@ -7,8 +7,10 @@ dispersion of at most 250 electrons (the specification, section "Requirements").
 The second stage's feedback transistor takes its gate from a replica-biased cell
 that tracks VREF. The classic two-stage front end breaks into a low-frequency
 oscillation when its feedback gate is set too close to VREF, and in Lintrel there
-is no such setting. The five blocks are hand-written SPICE on the kit's transistors
-and MIM capacitors, and there is no logic.
+is no such setting. A test charge can be injected through a small MIM capacitor on IN
+(`lintrel_inj`), a 5-bit DAC trims each pixel's threshold (`lintrel_tdac`), and MASK
+silences HIT with the channel biased. The seven blocks are hand-written SPICE on the
+kit's transistors and MIM capacitors, and there is no logic yet.
 
 ```
           sensor (bench)                      AC coupling         discriminator input (all figures here)
@@ -120,7 +122,7 @@ crossings outside CI are in `doc/crossings.md`.
 
 ## Pins
 
-The channel (`netlists/lintrel_channel.sp`) wires the five blocks. Its pins, with the
+The channel (`netlists/lintrel_channel.sp`) wires the seven blocks. Its pins, with the
 levels that the benches give them (`benches/sensor.inc`):
 
 | Pin | Direction | Level or bias |
@@ -128,7 +130,7 @@ levels that the benches give them (`benches/sensor.inc`):
 | IN | in/out | sensor node; electrons draw current out of it; rests near 0.6 V |
 | HIT | out | rail to rail, high while OUT2 is below VTH; 10 fF load |
 | VREF | in | 1.10 V through 10 kOhm (0.9 to 1.3 V); the gain stage's reference |
-| VTH | in | VREF - 35.9 mV, 2000 electrons at the extracted typical gain, through 10 kOhm |
+| VTH | in | VREF - 39.8 mV through 10 kOhm: a static trip of 2000 electrons at the extracted typical gain with the trim at code 16 |
 | VKRUM | in | 0.35 V through 10 kOhm; gates only |
 | IBCSA | in | 1.0 uA into the pin |
 | IFF | in | 0.6 uA into the pin, divided 10:1 to the 60 nA Krummenacher tail |
@@ -136,7 +138,7 @@ levels that the benches give them (`benches/sensor.inc`):
 | IBGAIN | in | 0.4 uA into the pin |
 | IREP | in | 0.5 uA into the pin, divided 70:1 to the replica's 7.6 nA |
 | IBDISC | in | 0.4 uA into the pin |
-| ITRIM | in | 0.1 uA into the pin, divided on chip for the trim DAC's unit step |
+| ITRIM | in | 0.13 uA into the pin, divided by nine on chip to the trim DAC's unit current |
 | CAL | in | injection line; rests at VDD - 0.2 V through 1 kOhm with 1 pF; a fall of dV in 2 ns injects Cinj dV of electrons, and it returns at 90 kV/s |
 | CALREST | in | VDD - 0.2 V, CAL's resting level, through 10 kOhm |
 | INJEN | in | static; high connects Cinj's plate to CAL, low holds it on CALREST; changed only with CAL at rest |
@@ -154,8 +156,10 @@ and each voltage pin through 10 kOhm with 1 pF. The blocks' own ports:
 | `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | 653 um^2 |
 | `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | 2,754 um^2 |
 | `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | 1,016 um^2 |
-| `lintrel_disc` | OUT2 VTH HIT IBDISC EN VDD VSS | 3,761 um^2 |
-| `lintrel_channel` | IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC EN VDD VSS | 40,071 um^2 |
+| `lintrel_disc` | OUT2 VTH HIT IBDISC TRA TRB MASK EN VDD VSS | 3,808 um^2 |
+| `lintrel_tdac` | TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITRIM TRA TRB EN VDD VSS | 3,066 um^2 |
+| `lintrel_inj` | IN CAL CALREST INJEN EN VDD VSS | 685 um^2 |
+| `lintrel_channel` | IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC ITRIM CAL CALREST INJEN MASK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDD VSS | 44,878 um^2 |
 
 The areas are signoff's `area_um2` figures (`signoff run signoff/lintrel_channel.toml`).
 
@@ -164,15 +168,21 @@ The areas are signoff's `area_um2` figures (`signoff run signoff/lintrel_channel
 Every cell comes from one gdstk script, `layout/draw.py`, with the unit devices, taps,
 MIM units, vias and labels of `layout/units.py`, the row and routing helpers of
 `layout/rows.py`, and one drawing a cell (`layout/csa.py`, `sf.py`, `gain.py`,
-`replica.py`, `disc.py`, `channel.py`). Matched groups are drawn from the schematic's own
+`replica.py`, `disc.py`, `tdac.py`, `inj.py`, `channel.py`). Matched groups are drawn from the schematic's own
 unit devices: the input pairs as ABBA or cross-coupled quads, the current-source rows
 interdigitated around their diodes, and dummies at the row ends. The channel stacks the
 gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
 discriminator right over the gain stage so that OUT2 stays short, then the follower and
 the preamplifier. Its bias and supply pins run down a bus of metal 4 tracks on the left
 to the bottom edge, IN is labelled at the preamplifier's edge for the bump above, and
-OUTSF and OUT2 cross the blocks on metal 5. Every path is drawn explicitly, and the
-script checks each against the blocks' metal as it draws. `make layout` writes
+OUTSF and OUT2 cross the blocks on metal 5. The trim DAC and the injection circuit are
+placed where they grow the outline least, clear of the routes already drawn (the DAC
+turned a quarter, right of the preamplifier's lower half, and the injection circuit in the
+preamplifier's free corner). TRA, TRB, IN and their supplies are joined on metal 5 along
+the shortest paths that fit, and their static pins (MASK, TRIM4..TRIM0, ITRIM, CAL,
+CALREST, INJEN) are labelled on the blocks' own pins, where a pixel's register and column
+lines will reach them. Every path is drawn explicitly, and the script checks each against
+the blocks' metal as it draws. `make layout` writes
 `build/gds/<cell>.gds`; signoff checks each with Magic's full DRC, the kit's KLayout deck
 and netgen LVS, and extracts its capacitance. The pictures are written by `make
 layout-png`.
@@ -180,6 +190,10 @@ layout-png`.
 | lintrel_csa | lintrel_gain | lintrel_disc |
 |---|---|---|
 | ![lintrel_csa](doc/img/lintrel_csa.png) | ![lintrel_gain](doc/img/lintrel_gain.png) | ![lintrel_disc](doc/img/lintrel_disc.png) |
+
+| lintrel_tdac | lintrel_inj |
+|---|---|
+| ![lintrel_tdac](doc/img/lintrel_tdac.png) | ![lintrel_inj](doc/img/lintrel_inj.png) |
 
 | lintrel_sf | lintrel_replica | lintrel_channel |
 |---|---|---|
@@ -224,7 +238,7 @@ builds a Python virtual environment in `.venv` (numpy, scipy, pytest, matplotlib
 | Target | What it does |
 |---|---|
 | `make sim CORNER=tt TEMP=27 Q=4fC LEAK=0n` | the pulse bench on the schematic channel: rise, gain, hit, and a plot of OUT1, OUT2 and HIT in `build/sim/pulse.png`. CORNER is a process (`tt`, `ss`, `ff`, run at the supply and R/C of its locked corner, `ss_hot` and `ff_cold`, and at TEMP, 27 C unless given) or a corner of the locked limits file (`tt`, `ss_cold`, `ss_hot`, `ff_cold`, at its own temperature unless TEMP is given). Q takes a charge with its unit (`4fC`, 0 to 100 fC), LEAK a current with its unit (`20n`, `20nA`, 0 to 100 nA), TEMP -40 to 125 C. A malformed or out-of-range value is refused with a one-line error and a non-zero exit. |
-| `make layout` | draws the five blocks and the channel into `build/gds` |
+| `make layout` | draws the seven blocks and the channel into `build/gds` |
 | `make pex CORNER=ss TEMP=-20` | the same pulse bench on the channel's extraction (it runs `make layout` first); the plot goes to `build/pex/pulse.png` |
 | `make corners Q=2fC LEAK=20n` | the pulse bench at every locked corner on the extracted channel |
 | `make mc` | the threshold (100 samples) and recovery (30 samples) benches at tt with signoff's fixed seeds |
@@ -255,7 +269,12 @@ corner with the kit's corner files.
 | `coupling` | `hit_edges`, HIT's rising edges after a charge, on the extracted channel with and without a capacitor added from HIT to IN |
 | `model`, `model_fit` | the model against the extracted channel, and the fit alone (`model/bench.py`) |
 | `krum`, `headroom`, `sfdc`, `replica`, `bias`, `ac`, `method`, `enable` | the review's checks (`doc/design_review.rst`); `bias` and `headroom` read inner nodes by name and include `benches/blocks.inc`, so they run on the blocks' own extractions |
-| `csa_step`, `sf_step`, `gain_step`, `replica_dc`, `disc_step` | one block alone, for its own configuration `signoff/<block>.toml` |
+| `scurve` | `cinj_ff` (Cinj from a second injection circuit with its IN held, in the same run), `thr_static_e` (static trip from a DC sweep of VTH), `thr_dyn_e` (the smallest charge injected through CAL that fires HIT, by bisection bracketed from the static trip, 20 e resolution) and `thr_gap_e`, all in real charge |
+| `trim` | a successive-approximation search of the trim code with 2000 e injected (one transient a bit), `trim_code`, `trim_inside` (1 for codes 1 to 30), then `thr_trim_e`, the trimmed charge-scan threshold |
+| `tdac` | the discriminator and the trim DAC alone: the static trip at each of the 32 codes, from a slow ramp of VTH; `step_min_mv`, `step_max_mv`, `lsb_mv`, `range_lo_mv`, `range_hi_mv` |
+| `inj` | `cinj_ff`, `inj_agree_pct` (OUT2 from a CAL step against the sensor's pulse of the same charge), `cycle_edges` (a whole CAL cycle at 5 fC), `toggle_edges` and `toggle_e` (INJEN toggled with CAL at rest) |
+| `mask` | `mask_edges` (30 fC with MASK high) and `mask_out2_mv` (OUT2 while MASK toggles) |
+| `csa_step`, `sf_step`, `gain_step`, `replica_dc`, `disc_step`, `tdac_dc`, `inj_step` | one block alone, for its own configuration `signoff/<block>.toml` |
 
 ## What is where
 
@@ -263,7 +282,7 @@ corner with the kit's corner files.
 netlists/   one block a file and lintrel_channel, which wires them
 benches/    sensor.inc (the sensor and bias model), channel.inc, blocks.inc, one deck
             a question, and the scripts that read what a deck wrote
-layout/     the gdstk drawing of the five blocks and the channel
+layout/     the gdstk drawing of the seven blocks and the channel
 model/      lintrel.va, its fit and its command bench, and the plot of make model
 signoff/    lintrel.toml (the channel), one configuration a drawn cell, corners.toml,
             lintrel.limits.toml (the locked rows), pending

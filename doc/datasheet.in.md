@@ -33,6 +33,18 @@ from VDD by a current source with 100 MOhm and 1 pF beside it. The pin currents 
 divided on chip to the nA branches, because a source's own output resistance would swamp
 a nA pin. VTH sets the threshold as the step VREF - VTH.
 
+CAL, CALREST and INJEN inject a test charge: with INJEN high, a fall of CAL by dV puts
+Cinj dV of electrons into IN, and CAL must return slowly (at most 0.5 nA through Cinj) so
+that the opposite charge fires nothing. Change INJEN only with CAL at rest. MASK, TRIM4
+to TRIM0, ITRIM, CAL, CALREST and INJEN are labelled on their blocks' own pins inside the
+channel, where a pixel's configuration register and column lines will reach them.
+
+A hit is valid once the channel has settled. After power-up or after EN rises, OUT2 takes
+up to 9 us to come within 2 mV of its baseline (rows `startup_settle` and
+`startup_power_settle`), and HIT may fire a few times meanwhile (rows
+`startup_power_edges` and `startup_enable_edges`). Take hits from 10 us after power-up
+or after EN rises, as the start-up rows do.
+
 ## Operating conditions
 
 You can run the channel from 1.62 to 1.98 V and from -20 to 70 C. The sign-off runs use
@@ -119,6 +131,24 @@ which is {{noise_enc_e}} electrons rms at the charge gain found in the same run.
 
 Run: `{{noise_command}}`, corner tt, {{noise_netlist}}.
 
+### Threshold and trim
+
+![Static threshold against the trim code]({{img_trim}})
+
+A chip finds a pixel's threshold by injecting charge through Cinj and scanning it. The
+`scurve` bench measures Cinj in the same run (a second injection circuit with its IN held
+by a source), finds the static trip from a DC sweep of VTH, and then bisects on the
+injected charge for the smallest charge that fires HIT. The results table gives the gap
+between the two (row `thr_gap`), the spread of the charge-scan threshold over mismatch
+(row `thr_dyn_sigma`), and the spread after a successive-approximation trim to 2000
+electrons (row `trim_sigma`).
+
+The trim DAC shifts the static trip by {{trim_lsb_tt}} mV a code at tt, over
+{{trim_range_tt}} mV either side of code 16. The least step over the four corners is
+{{trim_least_step}} mV, at {{trim_least_corner}}.
+
+Run: `{{trim_command}}`, every corner, {{trim_netlist}}.
+
 ## Blocks
 
 | Block | Ports | What it does |
@@ -127,19 +157,23 @@ Run: `{{noise_command}}`, corner tt, {{noise_netlist}}.
 | `lintrel_sf` | {{ports_lintrel_sf}} | PMOS lvt source follower in its own n-well, biased at ten times IBSF, which drives the coupling capacitor. |
 | `lintrel_gain` | {{ports_lintrel_gain}} | Cc = 60 fF into an OTA with + at VREF, Cf2 = 20 fF and the PMOS lvt feedback transistor Mfb2 from OUT2 back to its input. The gain Cc/Cf2 = 3 comes from identical MIM units, and OUT2 rests at VREF. |
 | `lintrel_replica` | {{ports_lintrel_replica}} | A replica of Mfb2 with its source and well on VREF carries a known fraction of IREP, so VFB2 follows VREF and sets Mfb2's resistance with no fixed step below VREF. |
-| `lintrel_disc` | {{ports_lintrel_disc}} | Continuous-time discriminator. A unity-gain follower buffers OUT2, so OUT2 sees the same load whether HIT fires or not. The comparator has a large common-centroid input pair and a little hysteresis, and a NOR with the enable drives HIT rail to rail. |
+| `lintrel_disc` | {{ports_lintrel_disc}} | Continuous-time discriminator. A unity-gain follower buffers OUT2, so OUT2 sees the same load whether HIT fires or not, and takes the trim currents at its two nodes (TRA, TRB). The comparator has a common-centroid input pair and a light load for speed, and a NOR with the enable and MASK drives HIT rail to rail. |
+| `lintrel_tdac` | {{ports_lintrel_tdac}} | 5-bit offset-binary trim DAC. ITRIM is divided into 31 identical units in binary groups, and each bit steers its group to TRA or TRB, so no two codes are equal and code 16 is the untrimmed channel. |
+| `lintrel_inj` | {{ports_lintrel_inj}} | Test injection: a MIM capacitor of about 4 fF (measured in every run that injects) from IN to a plate that follows CAL while INJEN and EN are high and is held on CALREST otherwise. |
 
 With EN low every mirror is off, no node floats and HIT is held low.
 
 ## Layout
 
-The five blocks and the channel come from one gdstk script (`layout/`), and `make
+The seven blocks and the channel come from one gdstk script (`layout/`), and `make
 layout-png` writes the pictures. Each is checked in Magic (DRC and extraction), the kit's
 KLayout deck and netgen (LVS) by its own sign-off configuration. The channel stacks the
 gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
 discriminator right over the gain stage so that OUT2 stays short, then the follower and
 the preamplifier. The bias and supply pins run down a bus of metal 4 tracks on the left
 to the bottom edge, IN stays at the preamplifier's edge for the bump above, and OUTSF
-and OUT2 cross the blocks on metal 5.
+and OUT2 cross the blocks on metal 5. The trim DAC and the injection circuit are placed
+where they grow the outline least, clear of the other routes, and are joined to the
+discriminator, to IN and to their neighbours' supplies on metal 5.
 
 {{layouts}}
