@@ -505,7 +505,13 @@ def routes(board, low, low_port, high, high_port, net):
                     ("rect", "m5", hbox(x_low, x_high, y_high, M5_WIDTH))]
         across_first = [("rect", "m5", hbox(x_low, x_high, y_low, M5_WIDTH)),
                         ("rect", "m5", vbox(x_high, y_low, y_high, M5_WIDTH))]
-        for shape in (up_first, across_first):
+        # else up or down past both ends, across, and back
+        overs = [[("rect", "m5", vbox(x_low, y_low, y_over, M5_WIDTH)),
+                  ("rect", "m5", hbox(x_low, x_high, y_over, M5_WIDTH)),
+                  ("rect", "m5", vbox(x_high, y_high, y_over, M5_WIDTH))]
+                 for step in (2.0, 4.0, 6.0, 8.0, 10.0)
+                 for y_over in (max(y_low, y_high) + step, min(y_low, y_high) - step)]
+        for shape in [up_first, across_first] + overs:
             if board.fits(low_route + high_route + shape, net, allowed):
                 yield low_route + high_route + shape, allowed
 

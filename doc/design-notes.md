@@ -308,6 +308,83 @@ short (95.7 against 105.2 ns).
     generator looked only at `[[cell]]` entries. Fix: it reads the library's layout key
     too, unless a cell's own entry takes it away.
 
+## Threshold as a charge scan finds it: discriminator, injection and trim
+
+Figures below come from `signoff sim` runs named in each note; "dev" means the drawn
+preamplifier, follower, gain stage and replica as their own extractions with the new
+blocks as schematics, "extracted" the channel's own flat extraction.
+
+59. **The charge-scan threshold sat 1370 to 1850 e above the static trip** (bench scurve on
+    the extracted channel of the last release with the first-cut injection circuit in the
+    bench: 3597 e against 2047 e at tt, 3987 against 2137 e at ss_cold). Cause: near
+    threshold OUT2 stays within a few mV of its peak for about 20 ns, and the comparator's
+    mirror node carried about 0.5 pF of load gate (a pole near 3.5 MHz). Fix: a comparator
+    load of w = 0.42, l = 4 (7 um^2 of gate in place of 64), an input pair of w = 1.5, l = 4
+    (the same area on a quarter of the drain width), a second stage that trips with its
+    gate well above the mirror node, and no hysteresis legs. The schematic gap fell to 210
+    to 350 e, the extracted one to 390 to 870 e (note 62).
+60. **The trim DAC on the comparator's output node doubled the gap** (block pulse bench,
+    6.7 to 13.5 mV), because its 10 fF of switch and wiring capacitance slowed the fastest
+    node. Fix: the trim currents go into the input follower's two nodes (TRA, its mirror
+    diode, and TRB, its output), where a current difference offsets the follower by
+    (ITRA - ITRB)/gm and the comparator's nodes stay internal.
+61. **A small comparator load at gm/ID near 11 let its mismatch through**: 5.9 to 6.2 mV rms
+    of offset (block bench, 60 samples, w = 1, l = 1 load). Fix: w = 0.42, l = 4 at gm/ID
+    near 4.5, which gave 2.2 to 2.7 mV, and 2.15 mV rms with the rest of the block.
+62. **The drawn discriminator gave back most of the gain in speed**: its comparator output
+    carries about 13 fF of wiring, 0.74 fF of it to o2, where the second stage's gain
+    multiplies it. Reordering the tracks removed the coupling to o2 and saved about 2 ns.
+    The gap on the extracted channel is 390 to 870 e against the project's 300 e row; it
+    stays open in signoff/pending with its three attempts.
+63. **The new discriminator fires 5.4 mV early**: its second stage trips with the output
+    node about 0.5 V above the mirror node, against a first-stage gain near 100. VTH was
+    moved from VREF - 35.9 mV to VREF - 39.8 mV for a 2000 e static trip on the extracted
+    channel (offset bench, tt: 1765 e at 35.9 mV).
+64. **With EN low and MASK high the node between HIT's three series pull-ups floated.** Fix:
+    a small nfet on the inverted enable holds it low.
+65. **Cinj read 2 % high** when the decks integrated the held source's saved current with
+    `meas integ` (4.286 against 4.204 fF): ngspice's first step after each breakpoint is
+    backward Euler, which a trapezoid over the saved samples does not follow. Fix: the decks
+    integrate the current in the circuit, an F source into 1 fF.
+66. **5 fC did not fit in CAL's swing at ff_cold.** The kit's MIM edge term moves a plate
+    of about 1.2 um by -21 % and +26 % over the corners, not the 11.5 % of the area term,
+    so Cinj is 3.2 fF there and 5 fC needs 1.56 V. Fix: CAL rests at VDD - 0.2 V, which
+    gives 1.68 V of swing at 1.98 V and keeps 3 % of the input capacitance at tt.
+67. **INJEN's fall left the plate floating for a gate delay**, and toggles put 34 to 85 e
+    into IN on the extracted block. Causes: both PMOS switches off at once while the NMOS
+    switches do not conduct at the rest level, the plate's stubs across the routing
+    channel, and neighbouring select wires kicking EN. Fix: cross-coupled NORs drive the
+    PMOS switches so that the one turning on leads, the switches are drawn together with
+    their drains straight into the plate, and EN keeps an empty track from the select
+    wires (23.5 e worst, limit 50).
+68. **NMOS current switches in the trim DAC** ran saturated and put bit 4's units 90 mV
+    lower than bit 0's, so the 15-to-16 step came out 8 % short; standard PMOS switches
+    then could not conduct at ss_cold with TRA near 0.95 V (step -4.5 mV at code 16). Fix:
+    pfet_01v8_lvt switches, w = 0.84, l = 0.35, with TRA or TRB as their source.
+69. **DC sweeps of VTH through the DAC's codes jumped branches**: under signoff's
+    HSPICE-compatible mode the nominal runs fell into gmin stepping and tripped 2 to 3 mV
+    early at random. Fix: the tdac bench finds each code's trip with a slow ramp of VTH in
+    time (100 uV/us), started 6 mV under the trip that the codes before predict.
+70. **The trim reach fell short of 3.5 sigma of the charge-scan spread**: 14.7 and 15.6 mV
+    at tt against 16.9 mV (3.5 x 289.8 e), with ITRIM at 0.1 uA. Fix: ITRIM 0.13 uA, which
+    scales the step by about 1.27.
+71. **The first channel assembly left no room for the trim DAC** (70 x 48 um, "no free
+    spot"), and its m5 joins crossed: the supplies could not get past the TRA and TRB
+    runs, and two lifts of one net left 0.25 um notches on metal 4 (Magic met4.2, KLayout
+    m4.2). Fix: the DAC redrawn in 5 rows of 8 units, the new blocks placed after the old
+    routes and clear of them, the joins tried shortest first with TRA and TRB routed as a
+    pair, and the board refusing a shape of the same net that neither touches nor clears
+    another route. The outline grew by 4807 um^2 against 3751 um^2 of new blocks.
+
+72. **On the extracted channel a CAL step gave 6.8 to 11.5 % more than the sensor's pulse,
+    and an INJEN toggle 369 to 451 e at IN** (bench inj, every corner), against 0.03 to
+    0.3 % and under 25 e with the block in the channel's schematic. Cause: IN's metal 5
+    run from the preamplifier crosses the injection circuit, over its plate (0.39 fF from
+    IN to the plate against 0.27 fF in the block alone) and its select lines. Tried: IN and
+    EN kept 2 um off the circuit, which gave 2.0 to 3.6 % and 21 to 27 e, but IN's longer run
+    raised ENC at ss_hot to 250.04 e (noise bench), over the specification's 250 e. Not
+    kept; both rows stay open in signoff/pending.
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
