@@ -170,8 +170,8 @@ def test_fails_on_a_run_that_left_checks_out(tmp_path, capsys):
 
 def test_fails_on_a_row_that_the_run_did_not_judge(tmp_path, capsys):
     args = make_case(tmp_path)
-    write_report(tmp_path / "run/report.json", rows=("gain_2fc", "model_peak"))
-    fails(args, capsys, "report.json", "recovery_tt")
+    write_report(tmp_path / "run/report.json", rows=("model_peak", "recovery_tt"))
+    fails(args, capsys, "report.json", "gain_2fc")
 
 
 def test_fails_on_a_table_from_another_run(tmp_path, capsys):

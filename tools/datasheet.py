@@ -544,7 +544,8 @@ def results(folder, config):
         if about not in listed:
             raise DatasheetError(f"{Path(folder) / 'table.md'} has no row {row['name']} ({about}); "
                                  f"it is not the table of a whole run")
-        if row["name"] not in report["rows"]:
+        # a stretch row gates nothing, so the report lists it only among its notes
+        if not row.get("stretch") and row["name"] not in report["rows"]:
             raise DatasheetError(f"{Path(folder).parent / 'report.json'} judged no row {row['name']}")
     lines = {True: [], False: []}
     head = ("| Row | Limit | Worst | Unit | Where | Typical | Met | Source |\n"
