@@ -35,10 +35,13 @@ ss_cold 1.62 V -20 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V -20 C) and with signoff
 mismatch seeds. Every channel row simulates the channel's own flat extraction (Magic,
 capacitance only), which holds the wiring and coupling between the seven blocks. The
 stability, model and tdac benches use each block's own extraction, and the stability bench
-adds the channel's wiring on IN, OUT1, OUTSF and OUT2. That run ended **SIGNOFF FAIL**, because the four missed project rows below were not yet
-in `signoff/pending`; with them listed, as now, the verdict is **SIGNOFF OPEN**.
-Every row of the specification is met at every corner, `model_peak` included (ENC at
-ss_hot with 0.07 e to spare). Four of the project's new rows miss and stand in
+adds the channel's wiring on IN, OUT1, OUTSF and OUT2. That run ended **SIGNOFF FAIL**: the four missed project rows below and the model's rows
+were not yet in `signoff/pending`. They are listed there now; no run has confirmed the
+verdict with them listed.
+Every transistor row of the specification is met at every corner (ENC at ss_hot with 0.07 e
+to spare). `model_peak`, `model_tot` and `model_walk` have no value: the Verilog-A model
+finds no operating point at ss_hot with the parameters fitted from the redesigned
+discriminator, and they stand open in `signoff/pending`. Four of the project's new rows miss and stand in
 `signoff/pending` with their best figures and attempts: the charge-scan threshold's gap
 to the static trip (`thr_gap`, 410 to 930 e against 300 e), its untrimmed spread
 (`thr_dyn_sigma`, 290 e against 250 e), and two of the injection rows (`inj_agree` and
