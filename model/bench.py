@@ -21,11 +21,11 @@ REFERENCE_CHARGE = 30e-15
 GRID = np.arange(1.0, 30.001, 0.5) * 1e-15
 STOP = fit.T_INJECT + 2.5e-6
 MODEL_PARAMETERS = [
-    "vin", "cf1", "tr1", "zeta1", "srate1", "gf", "iff", "tkrum", "sharp", "out1_rest", "out1_max", "out1_knee",
+    "vin", "cf1", "tr1", "zeta1", "srate1", "gf", "iff", "tkrum", "tplat", "sharp", "out1_rest", "out1_max", "out1_knee",
     "asf", "outsf_rest", "outsf_max", "outsf_knee", "fsf", "tsf_slow", "tsf", "srate_sf", "ksf",
     "g2", "tr2", "zeta2", "kx2", "srate2", "t2", "cf2", "i2max", "early2",
     "out2_offset", "out2_min", "out2_knee", "vx",
-    "vos", "tdisc", "kdisc", "vlin",
+    "vos", "tdisc", "kdisc", "vlin", "sdisc",
 ]
 
 
@@ -70,6 +70,9 @@ def model_deck(osdi, params, charge, vdd):
         f'.include "{ROOT}/benches/sensor.inc"',
         f".model lintrel lintrel_model {values}",
         "nch in vref vth out1 outsf out2 hit vdd 0 lintrel",
+        "* start the operating point from the bias pins' levels: from 0 V a floor of OUT2 near",
+        "* VSS sends Newton to NaN",
+        ".nodeset v(vref)={vref} v(vth)={vref-vthr}",
         ".control",
         f"pre_osdi {osdi}",
         "set num_threads=1",

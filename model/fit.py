@@ -22,9 +22,11 @@ SF_STEPS = {"sf_small": ((T_INJECT, 0.0), (T_INJECT + 2e-9, 0.02)),
 GAIN_STEPS = {"gain_small": 2e-3, "gain_medium": 100e-3, "gain_large": 200e-3, "gain_largest": 300e-3}
 GAIN_EDGE = 2e-9
 GAIN_CLIP = [(T_INJECT, 0.0), (T_INJECT + 20e-9, 0.9), (T_INJECT + 120e-9, 0.9), (T_INJECT + 570e-9, 0.0)]
-DISC_HEIGHTS = [80e-3, 120e-3, 200e-3, 450e-3, 1000e-3]
+DISC_HEIGHTS = [80e-3, 120e-3, 200e-3, 450e-3, 1000e-3, None]
 DISC_PEAK = 40e-9
 DISC_LENGTH = 700e-9
+# OUT2 held near VSS and ramped back, as after 30 fC: the input stage's recovery
+DISC_CLIP = [(0.0, 0.0), (20e-9, 1.08), (320e-9, 1.08), (470e-9, 0.0)]
 CF2 = 20e-15
 
 
@@ -57,22 +59,29 @@ def limiter(x, slope, limit, sharpness):
     return limit * u / (1.0 + abs(u) ** sharpness) ** (1.0 / sharpness)
 
 
-def preamp_response(t, jump, edge, rise, zeta, fall, lag, srate=math.inf):
-    """OUT1 - rest after a small charge (jump = Q/Cf1 over `edge` seconds) at t = 0.
+def preamp_response(t, jump, edge, rise, zeta, fall, lag, srate=math.inf, plateau=None):
+    """OUT1 - rest after a charge (jump = Q/Cf1 over `edge` seconds) at t = 0.
 
     Cf1's charge decays with `fall` through the Krummenacher's lag `lag`, and OUT1
     follows it through two poles of time constant `rise` and damping `zeta`, at a
-    speed limited to `srate` (V/s).
+    speed limited to `srate` (V/s). With `plateau` = (slope, sharpness, plateau lag) the
+    Krummenacher's current is limiter(x, 1/fall, slope, sharpness), and its lag moves
+    toward the plateau lag with the square of its share of the plateau.
     """
     t = np.asarray(t, float)
     count = int(max(t[-1], 0.0) / STEP) + 2
     out = np.zeros(count)
     feed = jump / edge
-    share = min(STEP / lag, 1.0)
     state = output = speed = current = 0.0
     for k in range(1, count):
         drive = feed if k * STEP <= edge else 0.0
-        current += share * (state / fall - current)
+        if plateau is None:
+            target, held = state / fall, lag
+        else:
+            slope, sharpness, plateau_lag = plateau
+            target = limiter(state, 1.0 / fall, slope, sharpness)
+            held = lag + (plateau_lag - lag) * (target / slope) ** 2
+        current += min(STEP / held, 1.0) * (target - current)
         state += STEP * (drive - current)
         speed += STEP * ((state - output) / (rise * rise) - 2.0 * zeta * speed / rise)
         output += STEP * (speed if srate == math.inf else srate * math.tanh(speed / srate))
@@ -162,21 +171,26 @@ def gain_response(t, corners, gain, rise, zeta, t2, slew, srate, early=1e3, top=
     return np.interp(t, grid, out, left=0.0)
 
 
-def disc_edges(t, overdrive, offset, rate, linear, lag):
+def disc_edges(t, overdrive, offset, rate, linear, lag, slew=math.inf):
     """Times at which HIT rises and then falls for the overdrive `overdrive` (VTH - OUT2)
     on the grid `t`; None where it does not.
 
-    The overdrive less the offset passes a lag; the discriminator integrates
-    rate*linear*tanh(lagged/linear) between clamps at -1 and +1, and HIT crosses at 0.
+    The overdrive less the offset passes a lag that slews at `slew` (V/s) on large
+    steps; the discriminator integrates rate*linear*tanh(lagged/linear) between clamps
+    at -1 and +1, and HIT crosses at 0.
     """
     t = np.asarray(t, float)
     drive = np.asarray(overdrive, float) - offset
     lagged = drive[0]
     state = -1.0
     rise = fall = None
+    reach = slew * lag
     for k in range(1, t.size):
         step = t[k] - t[k - 1]
-        lagged += (drive[k] - lagged) * (1.0 - math.exp(-step / lag))
+        gap = drive[k] - lagged
+        if math.isfinite(reach):
+            gap = reach * math.tanh(gap / reach)
+        lagged += gap * (1.0 - math.exp(-step / lag))
         previous = state
         state = min(max(state + step * rate * linear * math.tanh(lagged / linear), -1.0), 1.0)
         if rise is None and state > 0 >= previous:
@@ -249,6 +263,36 @@ def fit_preamp_slew(t, v, t_inject, charge, small, edge=1e-9):
     fit = least_squares(residual, [100.0], bounds=([1.0], [1e4]))
     judged(fit, "preamp_slew", 0.05, message="OUT1's rise does not fit a slewing preamplifier")
     return {"srate1": fit.x[0] * 1e6}
+
+
+def fit_preamp_large(t, v, t_inject, charge, params, edge=1e-9):
+    """OUT1's top, knee, slew rate and the Krummenacher's plateau lag, refitted over the
+    whole large charge from injection to 10 % of its excursion; `params` holds the
+    preamplifier's other fitted parameters."""
+    t, v = checked(t, v)
+    rest = params["out1_rest"]
+    after = t >= t_inject
+    peak = int(np.argmax(np.where(after, v, -np.inf)))
+    span = float(v[peak]) - rest
+    if span < 0.3:
+        raise FitError(f"OUT1 rose {span:.3g} V for the large charge: no plateau to fit")
+    stop = peak + int(np.argmax(v[peak:] < rest + 0.1 * span))
+    if stop <= peak:
+        raise FitError("OUT1 never returns to 10 % of its excursion after the large charge")
+    window = after & (t <= t[stop])
+    tau, x = t[window] - t_inject, v[window]
+    plateau = params["iff"] / params["cf1"]
+
+    def residual(p):
+        free = preamp_response(tau, charge / params["cf1"], edge, params["tr1"], params["zeta1"], params["tf"],
+                               params["tkrum"], p[2] * 1e6, (plateau, params["sharp"], p[3] * 1e-9))
+        return (clipped(rest + free, rest, p[0], p[1] * 1e-3) - x) / span
+
+    start = [params["out1_max"], params["out1_knee"] * 1e3, params["srate1"] * 1e-6, params["tkrum"] * 1e9]
+    fit = least_squares(residual, start, bounds=([rest + 0.1, 1, 1, 1], [rest + 3, 1000, 1e4, 500]),
+                        x_scale=[0.1, 20, 20, 10])
+    judged(fit, "preamp_large", 0.03, message="OUT1 after the large charge does not fit the preamplifier's law")
+    return {"out1_max": fit.x[0], "out1_knee": fit.x[1] * 1e-3, "srate1": fit.x[2] * 1e6, "tplat": fit.x[3] * 1e-9}
 
 
 def soft_top(x, top, knee):
@@ -410,7 +454,8 @@ def fit_gain_clip(t, v, corners, stage):
 
 
 def fit_disc(waves):
-    """Discriminator offset, rate, linear range and input lag from HIT's edges.
+    """Discriminator offset, rate, linear range, input lag and input slew rate from HIT's
+    edges.
 
     `waves` holds (t, overdrive, rise, fall) for each OUT2 pulse, the edges in seconds.
     """
@@ -424,19 +469,21 @@ def fit_disc(waves):
     def residual(p):
         errors = []
         for t, overdrive, rise, fall in waves:
-            got_rise, got_fall = disc_edges(t, overdrive, p[0] * 1e-3, p[1] * 1e9, p[2] * 1e-3, p[3] * 1e-9)
+            got_rise, got_fall = disc_edges(t, overdrive, p[0] * 1e-3, p[1] * 1e9, p[2] * 1e-3, p[3] * 1e-9,
+                                            p[4] * 1e6)
             errors += [((got_rise if got_rise is not None else t[-1]) - rise) / scale,
                        ((got_fall if got_fall is not None else t[-1]) - fall) / scale]
         return np.array(errors)
 
     # Start from a narrow and a wide linear range and keep the better: a start that leaves
     # the smallest pulse unfired sits on a flat residual.
-    fits = [least_squares(residual, start, bounds=([-5, 0.01, 1, 0.5], [5, 100, 500, 200]),
-                          x_scale=[1, 1, 10, 5], diff_step=1e-3)
-            for start in ([0.0, 3.0, 12.0, 30.0], [0.0, 1.0, 50.0, 10.0])]
+    fits = [least_squares(residual, start, bounds=([-15, 0.01, 1, 0.5, 1], [15, 100, 500, 200, 1e4]),
+                          x_scale=[1, 1, 10, 5, 10], diff_step=1e-3)
+            for start in ([0.0, 3.0, 12.0, 30.0, 100.0], [0.0, 1.0, 50.0, 10.0, 100.0])]
     fit = min(fits, key=lambda candidate: candidate.cost)
     judged(fit, "disc", 10e-9, worst=True, scale=scale, message="HIT's edges do not fit the discriminator's law")
-    return {"vos": fit.x[0] * 1e-3, "kdisc": fit.x[1] * 1e9, "vlin": fit.x[2] * 1e-3, "tdisc": fit.x[3] * 1e-9}
+    return {"vos": fit.x[0] * 1e-3, "kdisc": fit.x[1] * 1e9, "vlin": fit.x[2] * 1e-3, "tdisc": fit.x[3] * 1e-9,
+            "sdisc": fit.x[4] * 1e6}
 
 
 def checked(x, y):
@@ -563,13 +610,19 @@ def gain_deck(header, netlist, rest, corners, title):
 
 
 def disc_deck(header, netlist, height):
-    """Discriminator alone: OUT2 falls from VREF in a CR-RC pulse of `height` at 1 us."""
+    """Discriminator alone: OUT2 falls from VREF in a CR-RC pulse of `height` at 1 us, or
+    with height None along DISC_CLIP."""
     times = np.arange(0.0, DISC_LENGTH, 2e-9)
-    values = height * pulse_shape(times, DISC_PEAK)
+    if height is None:
+        values = np.interp(times, *zip(*DISC_CLIP))
+        title = "clipped pulse"
+    else:
+        values = height * pulse_shape(times, DISC_PEAK)
+        title = f"{height * 1e3:g} mV pulse"
     points = [f"{T_INJECT + time:.4g} {{vref-{value:.6f}}}" for time, value in zip(times, values)]
     rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     return "\n".join([
-        preamble(f"model fit: discriminator, {height * 1e3:g} mV pulse", header, netlist),
+        preamble(f"model fit: discriminator, {title}", header, netlist),
         "vout2 out2_s 0 pwl(0 {vref} " + rows[0],
         *[f"+ {row}" for row in rows[1:]],
         "+ )",
@@ -649,6 +702,7 @@ def fit_corner(folder, header, netlist, vdd, log=print):
     params["out1_max"] = discharge["out1_max"]
     params["out1_knee"] = discharge["out1_knee"]
     params.update(fit_preamp_slew(t, out1, T_INJECT, CHARGE_LARGE, params))
+    params.update(fit_preamp_large(t, out1, T_INJECT, CHARGE_LARGE, params))
 
     # follower transfer
     sweep_out1, outsf = read_record(runs["sf_dc"] / "sf.txt", 1)
@@ -698,6 +752,7 @@ def fit_corner(folder, header, netlist, vdd, log=print):
         "out1_slew_v_per_us": params["srate1"] * 1e-6,
         "tf_ns": params["tf"] * 1e9,
         "tkrum_ns": params["tkrum"] * 1e9,
+        "tplat_ns": params["tplat"] * 1e9,
         "gf_ns": params["gf"] * 1e9,
         "iff_na": params["iff"] * 1e9,
         "iff_slope_v_per_us": discharge["slope"] * 1e-6,
@@ -713,6 +768,7 @@ def fit_corner(folder, header, netlist, vdd, log=print):
         "x_drain_mv": params["vx"] * 1e3,
         "disc_lag_ns": params["tdisc"] * 1e9,
         "disc_linear_mv": params["vlin"] * 1e3,
+        "disc_slew_v_per_us": params["sdisc"] * 1e-6,
         "disc_delay_80mv_ns": (waves[0][2] - T_INJECT) * 1e9,
     }
     return params, figures

@@ -13,7 +13,7 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
     electrical s1, s2;
     // gain stage: Cf2 charge as volts, baseline - OUT2, its rate
     electrical y2, o2, p2;
-    // discriminator: lagged overdrive, integrating node
+    // discriminator: lagged and slewing overdrive, integrating node
     electrical d1, z;
 
     // input virtual ground
@@ -30,6 +30,7 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
     parameter real iffneg = 28n from (0:inf);         // its plateau below rest (A)
     parameter real sharp = 4 from [1:inf);            // its corner's sharpness
     parameter real tkrum = 20n from (0:inf);          // its mirror's pole (s)
+    parameter real tplat = 20n from (0:inf);          // that pole on the plateau (s)
     parameter real out1_rest = 0.45;                  // OUT1 at rest (V)
     parameter real out1_max = 1.6;                    // OUT1 top (V)
     parameter real out1_knee = 100m from (0:inf);     // its rounding (V)
@@ -65,6 +66,7 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
     parameter real tdisc = 30n from (0:inf);          // input lag (s)
     parameter real kdisc = 3e9 from (0:inf);          // integration rate (1/V s)
     parameter real vlin = 12m from (0:inf);           // its linear range (V)
+    parameter real sdisc = 1e9 from (0:inf);          // input slew rate (V/s)
 
     // output resistance
     parameter real rout = 100 from (0:inf);
@@ -72,7 +74,7 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
     // time unit of the state equations
     localparam real tn = 1n;
 
-    real isup, ik, out1_v, sf_target, sf_gap, sf_rate, outsf_v;
+    real isup, ik, krum_share, tk, out1_v, sf_target, sf_gap, sf_rate, outsf_v;
     real ifb, y2_max, x_lift, idrain, out2_v, ov, rate, hit_v;
 
     // Slope g near zero, +ipos and -ineg far out, a corner of sharpness n between. It is
@@ -138,8 +140,12 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
         // Cf1 charge and Krummenacher return
         // The feedback currents act on the states, not on the outputs, so that the
         // two-pole rises stay out of their loops.
+        // The pair's current builds more slowly once it nears its plateau: the pole moves
+        // from tkrum to tplat with the square of the share of the plateau.
         ik = limited(V(q1), gf, iff, iffneg, sharp);
-        I(k1) <+ tkrum * ddt(V(k1)) + V(k1) - ik / 1n;
+        krum_share = ik > 0 ? ik / iff : -ik / iffneg;
+        tk = tkrum + (tplat - tkrum) * krum_share * krum_share;
+        I(k1) <+ tk * ddt(V(k1)) + V(k1) - ik / 1n;
         I(q1) <+ tn * ddt(V(q1)) - tn * (isup - V(k1) * 1n) / cf1;
 
         // preamplifier rise
@@ -184,7 +190,7 @@ module lintrel_model(in, vref, vth, out1, outsf, out2, hit, vdd, vss);
 
         // discriminator
         ov = V(vth, vss) - out2_v - vos;
-        I(d1) <+ tdisc * ddt(V(d1)) + V(d1) - ov;
+        I(d1) <+ tn * ddt(V(d1)) - tn * sdisc * tanh((ov - V(d1)) / (sdisc * tdisc));
         rate = kdisc * vlin * tanh(V(d1) / vlin);
         I(z) <+ tn * ddt(V(z)) - tn * rate + clamp(V(z) - 1) - clamp(-V(z) - 1);
         hit_v = V(vdd, vss) * 0.5 * (1 + tanh(V(z) / 0.05));

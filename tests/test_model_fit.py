@@ -69,6 +69,40 @@ def test_discharge_without_a_large_step_fails():
         fit.fit_discharge(t, 0.44 + v, T0, 0.44, 120e-9, 20e-9)
 
 
+PREAMP = dict(cf1=23e-15, tr1=3e-9, zeta1=0.6, tf=120e-9, tkrum=20e-9, out1_rest=0.44, out1_max=1.5,
+              out1_knee=0.2, srate1=100e6, iff=46e-9, sharp=8.0)
+
+
+def large_record(plateau_lag, top=1.62, knee=0.13, srate=120e6):
+    plateau = (PREAMP["iff"] / PREAMP["cf1"], PREAMP["sharp"], plateau_lag)
+    t, v = record(T0 + 1.2e-6, lambda tau: fit.preamp_response(
+        tau, 30e-15 / PREAMP["cf1"], 1e-9, PREAMP["tr1"], PREAMP["zeta1"], PREAMP["tf"], PREAMP["tkrum"],
+        srate, plateau))
+    return t, fit.clipped(0.44 + v, 0.44, top, knee)
+
+
+@pytest.mark.parametrize("plateau_lag", [20e-9, 45e-9])
+def test_preamp_large_returns_its_top_and_plateau_lag(plateau_lag):
+    t, v = large_record(plateau_lag)
+    got = fit.fit_preamp_large(t, v, T0, 30e-15, PREAMP)
+    assert got["tplat"] == pytest.approx(plateau_lag, rel=0.1)
+    assert got["out1_max"] == pytest.approx(1.62, abs=0.02)
+    assert got["srate1"] == pytest.approx(120e6, rel=0.1)
+
+
+def test_preamp_plateau_lag_holds_out1_up_longer():
+    _, early = large_record(20e-9)
+    t, late = large_record(45e-9)
+    middle = (t > T0 + 0.2e-6) & (t < T0 + 0.4e-6)
+    assert np.all(late[middle] > early[middle])
+
+
+def test_preamp_large_without_a_large_step_fails():
+    t, v = record(T0 + 1.2e-6, lambda tau: fit.preamp_response(tau, 0.04, 1e-9, 3e-9, 0.6, 120e-9, 20e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_preamp_large(t, 0.44 + v, T0, 30e-15, PREAMP)
+
+
 # follower
 
 def follower_sweep(gain=0.95, rest_in=0.44, rest_out=0.84, top=1.8, knee=0.07):
@@ -186,6 +220,32 @@ def test_disc_pulse_without_hit_fails():
     waves[0] = (grid, overdrive, None, None)
     with pytest.raises(fit.FitError):
         fit.fit_disc(waves)
+
+
+def clipped_overdrive(grid):
+    """VTH - OUT2 for OUT2 held near VSS for 300 ns and ramped back over 150 ns."""
+    times, depths = zip(*fit.DISC_CLIP)
+    return np.interp(grid - 50e-9, times, depths, left=0.0) - 35.9e-3
+
+
+def test_disc_slew_delays_a_deep_pulse_and_leaves_a_small_one():
+    grid = np.arange(0.0, 700e-9, 0.1e-9)
+    fast = fit.disc_edges(grid, clipped_overdrive(grid), *DISC.values())
+    slow = fit.disc_edges(grid, clipped_overdrive(grid), *DISC.values(), 4e6)
+    assert slow[1] - fast[1] > 20e-9
+    small = disc_waves(DISC, (80e-3,))[0]
+    assert fit.disc_edges(grid, small[1], *DISC.values(), 4e6) == pytest.approx(small[2:], abs=2e-9)
+
+
+def test_disc_returns_its_slew_from_a_clipped_pulse():
+    grid = np.arange(0.0, 700e-9, 0.1e-9)
+    waves = []
+    for overdrive in [height * fit.pulse_shape(grid - 50e-9, 40e-9) - 35.9e-3
+                      for height in (80e-3, 120e-3, 200e-3, 450e-3, 1.0)] + [clipped_overdrive(grid)]:
+        waves.append((grid, overdrive, *fit.disc_edges(grid, overdrive, *DISC.values(), 4e6)))
+    got = fit.fit_disc(waves)
+    assert got["sdisc"] == pytest.approx(4e6, rel=0.1)
+    assert got["kdisc"] == pytest.approx(DISC["kdisc"], rel=0.05)
 
 
 # records

@@ -290,9 +290,9 @@ the extracted channel.
     path.
 
 The model's Krummenacher return is sharper than the transistors', whose discharge
-current builds over about 150 ns: ToT at 10 fC runs long (302.8 against 292.9 ns at tt,
-337.3 against 315.3 ns at ss_hot), and at ss_cold, which no row covers, ToT at 1 fC is 9 %
-short (95.7 against 105.2 ns).
+current builds over about 150 ns. With note 75's plateau pole, ToT at 10 fC runs long
+(318.0 against 305.2 ns at tt, 366.3 against 336.0 ns at ss_hot), and at ff_cold, which
+no ToT row covers, ToT at 30 fC is 14.3 % short.
 
 ## Benches and datasheet, since the channel was drawn
 
@@ -384,6 +384,39 @@ blocks as schematics, "extracted" the channel's own flat extraction.
     EN kept 2 um off the circuit, which gave 2.0 to 3.6 % and 21 to 27 e, but IN's longer run
     raised ENC at ss_hot to 250.04 e (noise bench), over the specification's 250 e. Not
     kept; both rows stay open in signoff/pending.
+
+## The model with the redesigned discriminator
+
+Each run is `signoff sim signoff/lintrel.toml model --corner C`, the model fitted on the
+blocks' own extractions against the channel's flat extraction.
+
+73. **The model found no operating point at ss_hot with the redesigned discriminator**
+    (model bench, ss_hot: "Transient op failed, timestep too small", every node NaN).
+    Cause: at ss_hot OUT2 clips at VSS after 30 fC, so the fitted floor `out2_min` is
+    -1 mV, and from all nodes at 0 V Newton's first steps sent the model to NaN (any floor
+    under about 12 mV did). Fix: the model's deck sets VREF and VTH as nodesets at their
+    bench levels. The model then runs at every corner.
+74. **The walk error at ss_hot was 9.2 ns** (model bench, ss_hot, against 5 ns). Cause: the
+    discriminator's fitted offset sat on its bound of -5 mV, while the redesigned
+    discriminator fires 5.4 mV early statically and about 10 mV early on the fit's pulses.
+    Fix: the offset is bounded at +-15 mV. The walk error fell to 2.0 ns at tt and 2.1 ns
+    at ss_hot.
+75. **ToT at 30 fC was then 12 % short** (model bench: 468 against 530 ns at tt, row
+    model_tot 11.9 % at tt and 11.4 % at ss_hot against 10 %). Two causes of about equal
+    weight. The model's OUT1 left its top about 25 ns before the preamplifier's own 30 fC
+    record, so OUT2 left its floor 39 ns early. The discriminator's law, fitted on its
+    block extraction, puts HIT's fall 33 ns before the channel's when it is run on the
+    channel's own OUT2. Tried first: hysteresis, from slow ramps of OUT2 through VTH at
+    1 mV/us. The drawn discriminator's trips lie only 0.44 mV apart, and the law's own
+    delay already opens 2.6 mV, so it was not kept. Then an input stage that slews, fitted
+    with a clipped pulse added to the discriminator's runs (25 V/us at tt). It reproduces
+    that pulse's 91 ns recovery on the block, and gave 11.65 % at tt and 10.64 % at
+    ss_hot. It is kept. Fix: the Krummenacher pair's current builds more slowly near its
+    plateau (the preamplifier's own 30 fC record fits a 43 ns pole there at tt, against
+    21 ns for small signals), so the model's pole moves from `tkrum` to a fitted `tplat`
+    with the square of the share of the plateau. ToT is then within 8.9 % at tt and 9.0 %
+    at ss_hot, and the peak at 4 fC within 5.0 %. With the fourth power in place of the
+    square, ToT at 10 fC ran 11 % long at ss_hot.
 
 ## Runs recorded here
 
