@@ -16,11 +16,12 @@ vinm in_m 0 0.6
 fqm 0 qm vinm 1
 cqm qm 0 1f
 rqm qm 0 1t
-.save v(xch.out2) v(hit) v(cal) v(qm)
+.save v(xch.out2) v(hit) v(cal) v(qm) v(vth)
 
 .control
 set num_threads=1
 let vh = vddv/2
+set vh_s = "$&vh"
 
 * charge gain from the sensor's own pulse
 alterparam q = $&qreff
@@ -47,29 +48,46 @@ let cinj_ff = abs(qm_post - qm_pre)/(cal_pre - cal_post)
 print cinj_ff
 set cinj_s = "$&cinj_ff"
 
-* static trip: VTH swept past OUT2's baseline, coarse then fine
+* rough static trip: VTH held at OUT2 - 16 mV, then ramped at 2 mV/us to OUT2 + 16 mV
 alterparam dcal = 0
 reset
 let a = $base_s - 0.016
 let b = $base_s + 0.016
 set a_s = "$&a"
 set b_s = "$&b"
-dc vvth $a_s $b_s 2m
-let vh = vddv/2
+alter @vvth[pwl] = [ 0 $a_s 0.3u $a_s 16.3u $b_s ]
+tran 10n 16.3u 0 100n
 let vc = -1
-meas dc vc when v(hit)=$&vh rise=1
-if vc lt 0
-  echo "scurve: HIT never rose in the coarse sweep (OUT2 +- 16 mV); nothing printed"
+meas tran hlow max v(hit) from=0 to=0.3u
+meas tran vc find v(vth) when v(hit)=$vh_s rise=1
+if (hlow gt $vh_s) | (vc lt 0)
+  echo "scurve: HIT high before the ramp, or never rose up to OUT2 + 16 mV; nothing printed"
   quit 1
 end
-let c1 = vc - 1.5m
-let c2 = vc + 1.5m
+
+* static trip from a short DC sweep under the ramp's crossing, on the offset bench's grid
+let g = $base_s - 16.5m
+let n1 = floor((vc - 0.9m - g)/0.2m)
+let n2 = ceil((vc + 0.05m - g)/0.2m)
+let c1 = g + n1*0.2m
+let c2 = g + n2*0.2m
 set c1_s = "$&c1"
 set c2_s = "$&c2"
+set g_s = "$&g"
+set n1_s = "$&n1"
 dc vvth $c1_s $c2_s 0.2m
-let vh = vddv/2
 let vtrip = -1
-meas dc vtrip when v(hit)=$&vh rise=1
+meas dc vtrip when v(hit)=$vh_s rise=1
+let hfirst = v(hit)[0]
+
+* a sweep that starts high or misses: once more from 2 mV lower
+if (vtrip lt 0) | (hfirst gt $vh_s)
+  let c1 = $g_s + ($n1_s - 10)*0.2m
+  set c1_s = "$&c1"
+  dc vvth $c1_s $c2_s 0.2m
+  let vtrip = -1
+  meas dc vtrip when v(hit)=$vh_s rise=1
+end
 if (vtrip lt 0) | ($gain_s lt 1)
   echo "scurve: no trip in the fine sweep, or no charge gain; nothing printed"
   quit 1

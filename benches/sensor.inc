@@ -18,7 +18,8 @@ ileak in 0 dc {leak}
 vvref vref_s 0 {vref}
 rvref vref_s vref 10k
 cvref vref 0 1p
-vvth vth_s 0 {vref-vthr}
+* VTH is a PWL held flat, so that a deck can rewrite it as a ramp
+vvth vth_s 0 pwl(0 {vref-vthr} 1 {vref-vthr})
 rvth vth_s vth 10k
 cvth vth 0 1p
 vvkrum vkrum_s 0 {vkrum}

@@ -417,6 +417,21 @@ blocks' own extractions against the channel's flat extraction.
     with the square of the share of the plateau. ToT is then within 8.9 % at tt and 9.0 %
     at ss_hot, and the peak at 4 fC within 5.0 %. With the fourth power in place of the
     square, ToT at 10 fC ran 11 % long at ss_hot.
+## Run time of the spec check
+
+76. **The offset bench took about 110 s of CPU a mismatch sample on the extracted channel,
+    most of it in two DC sweeps of VTH** (33 points). Cause: under signoff's
+    HSPICE-compatible mode every DC point of the channel falls into gmin stepping, about
+    2.7 s a point. A ramp of VTH in time cannot replace the sweeps alone: at 25 to 200
+    uV/us HIT fires 0.04 to 0.13 mV past the DC trip, and moves by about 0.03 mV with the
+    time step and the start of the ramp, because held 0.02 mV past the trip it takes 20 us
+    to rise (scratch copies of the offset deck, sample 1 at tt). Fix: offset and scurve
+    find the trip with a ramp of 2 mV/us from OUT2 - 16 mV, with HIT checked low before
+    it, which fires up to 0.4 mV late. A DC sweep of six or seven points under that
+    crossing then reads the trip on the 0.2 mV grid of the old sweeps. Every printed
+    figure of offset (ten samples at tt and the four corners) and of scurve (tt and
+    ss_cold) is unchanged, and a sample takes 52 s of CPU in offset and 143 s in scurve,
+    against 111 and 188 s.
 
 ## Runs recorded here
 
