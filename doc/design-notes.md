@@ -417,6 +417,7 @@ blocks' own extractions against the channel's flat extraction.
     with the square of the share of the plateau. ToT is then within 8.9 % at tt and 9.0 %
     at ss_hot, and the peak at 4 fC within 5.0 %. With the fourth power in place of the
     square, ToT at 10 fC ran 11 % long at ss_hot.
+
 ## Run time of the spec check
 
 76. **The offset bench took about 110 s of CPU a mismatch sample on the extracted channel,
