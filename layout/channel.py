@@ -47,9 +47,8 @@ LOCAL_PINS = {"lintrel_disc": ["MASK"],
               "lintrel_tdac": ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITRIM"],
               "lintrel_inj": ["CAL", "CALREST", "INJEN"]}
 
-# the new blocks take their supplies and enable from the first neighbour that m5 reaches
-FED_BY = {"lintrel_tdac": ["lintrel_disc", "lintrel_csa", "lintrel_sf", "lintrel_gain"],
-          "lintrel_inj": ["lintrel_csa", "lintrel_sf"]}
+# the trim DAC takes its supplies and enable from the first neighbour that m5 reaches
+FED_BY = {"lintrel_tdac": ["lintrel_disc", "lintrel_csa", "lintrel_sf", "lintrel_gain"]}
 
 # each block's ports, to the channel's nets
 NETS = {
@@ -79,6 +78,14 @@ FIT_MARGIN = 2.0
 FIT_STEP = 0.5
 # the trim DAC may be turned a quarter, to fit beside the preamplifier
 TURNS = (0.0, np.pi / 2)
+
+# the injection circuit turned a quarter clockwise: Cinj at its lower end, its pins facing the bus
+INJ_TURN = -np.pi / 2
+IN_DROP = 0.3
+# the circuit's box edges carry only its wells, pads and Cinj, so it may come this close
+INJ_CLEAR = 0.5
+# its supply and enable down columns on its left, nearest first
+INJ_FEEDS = ("EN", "VDD", "VSS")
 
 
 def touch(a, b):
@@ -458,6 +465,53 @@ def free_spot(blocks, block_cell, target, turns=(0.0,), kept_out=()):
     return units.snap(best[2]), units.snap(best[3]), best[4]
 
 
+def cf1_stack(csa):
+    """The m4 pad of the via stack that takes Cf1's top plate down to IN."""
+    cf1 = csa.capm[0]
+    return min((box for box in csa.metal["m4"] if box[0] > cf1[2] and box[1] < cf1[3] and box[3] > cf1[1]),
+               key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+
+
+def over_cf1(cell, blocks, block_cell, csa, kept_out):
+    """Place the injection circuit turned by INJ_TURN with its IN pad straight over Cf1's stack,
+    as low as its box keeps INJ_CLEAR from every shape and box of `kept_out`."""
+    probe = Placed(block_cell, 0.0, 0.0, INJ_TURN)
+    _, pad_boxes, _ = probe.port("IN")
+    stack = cf1_stack(csa)
+    x0, y0, x1, y1 = probe.box
+    dx = units.snap((stack[0] + stack[2]) / 2 - (pad_boxes[0][0] + pad_boxes[0][2]) / 2)
+    others = np.vstack([block.shapes for block in blocks] + [np.array(kept_out).reshape(-1, 4)])
+    column = others[(others[:, 0] < x1 + dx + INJ_CLEAR) & (others[:, 2] > x0 + dx - INJ_CLEAR)]
+    # Cinj keeps CAPM_SPACE from the metal below as well
+    keeps = [(0.0, y1 - y0, INJ_CLEAR)] + [(capm[1] - y0, capm[3] - y0, CAPM_SPACE) for capm in probe.capm]
+    y = stack[3]
+    moved = True
+    while moved:
+        moved = False
+        for low, high, space in keeps:
+            blocking = column[(column[:, 1] < y + high + space) & (column[:, 3] > y + low - space)]
+            if blocking.size:
+                y = units.snap(blocking[:, 3].max() + space - low + units.GRID)
+                moved = True
+    print(f"channel: {block_cell.name} at ({x0 + dx:.1f}, {y:.1f}), turned {np.degrees(INJ_TURN):.0f} deg, "
+          f"over Cf1", flush=True)
+    return place(cell, blocks, block_cell, x0 + dx, y, INJ_TURN)
+
+
+def feed(board, bus, block, port, net, x_column, y_tap):
+    """A port on the block's left edge to its bus track: left on its own metal to a column,
+    down it on m4, and across on m3 to the track."""
+    layer, boxes, (_, y) = block.port(port)
+    box = min(boxes, key=lambda b: b[0])
+    y = units.snap(y)
+    width = STUB if layer == "m3" else 0.5
+    route = [("rect", layer, hbox(x_column, box[0] + 0.3, y, width)), ("via", layer, "m4", x_column, y),
+             ("rect", "m4", vbox(x_column, y, y_tap, TRACK)), ("via", "m3", "m4", x_column, y_tap),
+             ("rect", "m3", hbox(bus.x[net], x_column, y_tap, STUB))]
+    board.draw(route, net, block.joined[port])
+    bus.tap(net, y_tap, "m3")
+
+
 def lift_points(board, block, port, net, spacing=2.0, most=40):
     """Clear places for a via stack up to m5 along a port's net on its own metal, at least
     `spacing` apart, the label's own shapes first."""
@@ -643,29 +697,50 @@ def draw():
                 if (block.name, port) not in done and (net in ("VDD", "VSS")) == rails:
                     exit_port(board, bus, block, port, net)
 
-    # the trim DAC and the injection circuit where they grow the outline least, clear of the
-    # routes and the bus, the DAC near the discriminator's trim pins and the other near IN
+    # the trim DAC where it grows the outline least, clear of the routes and the bus, near the
+    # discriminator's trim pins
     kept_out = [box for layer in METAL_LAYERS for box, _ in board.own[layer]]
+    routes_so_far = list(kept_out)
     kept_out.append((min(bus.x.values()) - POWER_TRACK, -1e3, max(bus.x.values()) + POWER_TRACK, 1e3))
     tdac_cell, inj_cell = cells["lintrel_tdac"], cells["lintrel_inj"]
     _, _, (x_tra, y_tra) = disc.port("TRA")
     tdac = place(cell, blocks, tdac_cell, *free_spot(blocks, tdac_cell, (x_tra, y_tra), TURNS, kept_out))
-    _, _, (x_in, y_in) = csa.port("IN")
-    inj = place(cell, blocks, inj_cell, *free_spot(blocks, inj_cell, (x_in, y_in), kept_out=kept_out))
+
+    # the injection circuit over Cf1, above the ends of the bus tracks
+    tracks = [(bus.x[net] - bus.width(net) / 2, PIN_Y, bus.x[net] + bus.width(net) / 2, max(ends))
+              for net, ends in bus.ends.items()]
+    inj = over_cf1(cell, blocks, inj_cell, csa, routes_so_far + tracks)
     board.refresh()
     board.strict = True
 
-    # the trim currents across to the discriminator, and Cinj's top plate to IN
+    # the trim currents across to the discriminator
     try:
         for port in ("TRA", "TRB"):
             join_m3(board, tdac, port, disc, port, port.lower())
     except RuntimeError:
         join_pair(board, (*by_height((disc, "TRA"), (tdac, "TRA")), "tra"),
                   (*by_height((disc, "TRB"), (tdac, "TRB")), "trb"))
-    low, high = by_height((inj, "IN"), (csa, "IN"))
-    join(board, *low, *high, "IN")
 
-    # supplies and enable of the new blocks from their neighbours, up and across on m5
+    # IN: Cinj's pad straight down on m4 onto the stack at Cf1's top plate. The drop passes beside
+    # the circuit, never over it: IN over the plate and the select lines shifted Cinj and put
+    # charge into IN at an INJEN toggle.
+    _, pad_boxes, _ = inj.port("IN")
+    pad = pad_boxes[0]
+    x_drop = units.snap((pad[0] + pad[2]) / 2)
+    stack = cf1_stack(csa)
+    # into the pad's lower end only, clear of Cinj's capm
+    drop = (units.snap(x_drop - IN_DROP / 2), units.snap((stack[1] + stack[3]) / 2),
+            units.snap(x_drop + IN_DROP / 2), units.snap(pad[1] + 0.1))
+    plate = [box for box in csa.metal["m4"] if touch(box, drop)]
+    board.draw([("rect", "m4", drop)], "IN", inj.joined["IN"] + plate)
+
+    # supplies and enable of the injection circuit to the bus, tapped under its highest tap
+    y_top = max(y for taps in bus.ends.values() for y in taps)
+    for number, net in enumerate(INJ_FEEDS):
+        x_column = units.snap(inj.box[0] - 1.0 - number * TRACK_PITCH)
+        feed(board, bus, inj, net, net, x_column, units.snap(y_top - (number + 1) * TRACK_PITCH))
+
+    # supplies and enable of the trim DAC from its neighbours, up and across on m5
     named = {block.name: block for block in blocks}
     for name, neighbours in FED_BY.items():
         for port in ("EN", "VDD", "VSS"):

@@ -200,11 +200,13 @@ gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
 discriminator right over the gain stage so that OUT2 stays short, then the follower and
 the preamplifier. Its bias and supply pins run down a bus of metal 4 tracks on the left
 to the bottom edge, IN is labelled at the preamplifier's edge for the bump above, and
-OUTSF and OUT2 cross the blocks on metal 5. The trim DAC and the injection circuit are
-placed where they grow the outline least, clear of the routes already drawn (the DAC
-turned a quarter, right of the preamplifier's lower half, and the injection circuit in the
-preamplifier's free corner). TRA, TRB, IN and their supplies are joined on metal 5 along
-the shortest paths that fit, and their static pins (MASK, TRIM4..TRIM0, ITRIM, CAL,
+OUTSF and OUT2 cross the blocks on metal 5. The trim DAC is placed where it grows the
+outline least, clear of the routes already drawn (turned a quarter, right of the
+preamplifier's lower half), and TRA, TRB and its supplies are joined on metal 5 along the
+shortest paths that fit. The injection circuit is turned a quarter and stands over the
+preamplifier's left edge, above the ends of the bus tracks, with Cinj right over Cf1: IN
+reaches it by a short metal 4 drop that crosses nothing of the circuit, and its supply and
+enable come down to the bus on its left. The static pins (MASK, TRIM4..TRIM0, ITRIM, CAL,
 CALREST, INJEN) are labelled on the blocks' own pins, where a pixel's register and column
 lines will reach them. Every path is drawn explicitly, and the script checks each against
 the blocks' metal as it draws. `make layout` writes

@@ -172,8 +172,10 @@ gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
 discriminator right over the gain stage so that OUT2 stays short, then the follower and
 the preamplifier. The bias and supply pins run down a bus of metal 4 tracks on the left
 to the bottom edge, IN stays at the preamplifier's edge for the bump above, and OUTSF
-and OUT2 cross the blocks on metal 5. The trim DAC and the injection circuit are placed
-where they grow the outline least, clear of the other routes, and are joined to the
-discriminator, to IN and to their neighbours' supplies on metal 5.
+and OUT2 cross the blocks on metal 5. The trim DAC is placed where it grows the outline
+least, clear of the other routes, and is joined to the discriminator and to its
+neighbours' supplies on metal 5. The injection circuit stands over the preamplifier's left
+edge with Cinj right over Cf1, so that IN reaches it by a short metal 4 drop that crosses
+nothing of the circuit.
 
 {{layouts}}

@@ -383,7 +383,13 @@ blocks as schematics, "extracted" the channel's own flat extraction.
     IN to the plate against 0.27 fF in the block alone) and its select lines. Tried: IN and
     EN kept 2 um off the circuit, which gave 2.0 to 3.6 % and 21 to 27 e, but IN's longer run
     raised ENC at ss_hot to 250.04 e (noise bench), over the specification's 250 e. Not
-    kept; both rows stay open in signoff/pending.
+    kept. Fix: the circuit is turned a quarter and stands over the preamplifier's left
+    edge, above the bus tracks' ends, with Cinj right over Cf1. IN joins it by a 16.6 um
+    metal 4 drop from Cinj's pad onto Cf1's via stack, beside the circuit and over none of
+    it, and the circuit's supply and enable come down columns on its left to the bus. IN's
+    wiring in the channel's extraction fell from 28.6 to 15.4 fF (0.27 fF of it to the
+    plate, as in the block alone). On the extracted channel the rows give 0.09 to 0.12 %
+    and 24 to 29 e over the corners (bench inj), and ENC is 245.0 e at ss_hot (bench noise).
 
 ## The model with the redesigned discriminator
 
