@@ -36,6 +36,8 @@ let lo = vkrum_dc - 0.65
 let hi = vkrum_dc + 0.65
 set lo_s = "$&lo"
 set hi_s = "$&hi"
+let plateau_lo = vkrum_dc + 0.55
+set plateau_lo_s = "$&plateau_lo"
 dc vforce $lo_s $hi_s 0.005
 let dv = v(out1) - v(vkrum)
 let iin = -i(vamm)
@@ -62,6 +64,7 @@ print gf_ns plateau_na below_na sign_ok
 set ip_s = "$&ip"
 
 * the plateau again with the pin shunts removed (IFF's reaches the tail through the divider)
+* Only the top of the first sweep is run again, on its grid, because only ip_ns is read from it.
 alterparam rshunt=1e15
 reset
 op
@@ -69,7 +72,7 @@ let vin_ns = v(in)
 alter vhold dc = vin_ns
 alter rhold = 1e-3
 alter rforce = 1e-3
-dc vforce $lo_s $hi_s 0.005
+dc vforce $plateau_lo_s $hi_s 0.005
 let dv = v(out1) - v(vkrum)
 let iin = -i(vamm)
 let ip_ns = 0

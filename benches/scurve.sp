@@ -2,7 +2,9 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc
-.param injen=1 qref=2f
+* The channel starts from its operating point, so CAL and the sensor's charge come at 0.3 us
+* and each run stops 0.4 us later.
+.param injen=1 qref=2f tcal=0.3u tq=0.3u
 .csparam vddv={vdd} vthn={vref-vthr} qreff={qref} tcalv={tcal}
 
 * Cinj: a second injection block with its IN held near the channel's IN
@@ -27,9 +29,9 @@ set vh_s = "$&vh"
 alterparam q = $&qreff
 alterparam dcal = 0
 reset
-tran 0.5n 1.5u 0 1n
-meas tran base avg v(xch.out2) from=0.8u to=0.99u
-meas tran vmin min v(xch.out2) from=1u to=1.5u
+tran 0.5n 0.7u 0 1n
+meas tran base avg v(xch.out2) from=0.1u to=0.29u
+meas tran vmin min v(xch.out2) from=0.3u to=0.7u
 let gain_mv_fc = (base - vmin)*1e3/(qreff*1e15)
 print gain_mv_fc
 set gain_s = "$&gain_mv_fc"
@@ -39,11 +41,11 @@ set base_s = "$&base"
 alterparam q = 0
 alterparam dcal = 0.3
 reset
-tran 0.5n 1.4u 0 1n
-meas tran qm_pre find v(qm) at=0.95u
-meas tran qm_post find v(qm) at=1.3u
-meas tran cal_pre avg v(cal) from=0.9u to=0.99u
-meas tran cal_post avg v(cal) from=1.2u to=1.3u
+tran 0.5n 0.7u 0 1n
+meas tran qm_pre find v(qm) at=0.25u
+meas tran qm_post find v(qm) at=0.6u
+meas tran cal_pre avg v(cal) from=0.2u to=0.29u
+meas tran cal_post avg v(cal) from=0.5u to=0.6u
 let cinj_ff = abs(qm_post - qm_pre)/(cal_pre - cal_post)
 print cinj_ff
 set cinj_s = "$&cinj_ff"
@@ -103,6 +105,9 @@ set lo_s = "$&lo"
 set hi_s = "$&hi"
 set runs = 0
 
+* latest HIT rise after CAL over the search
+set late_s = "$&tcalv"
+
 * raise the upper end until it fires
 set top_ok = 0
 repeat 10
@@ -110,13 +115,15 @@ repeat 10
     let dv = $hi_s*1.602177e-19/($cinj_s*1e-15)
     alterparam dcal = $&dv
     reset
-    tran 0.5n 1.5u 0 1n
+    tran 0.5n 0.7u 0 1n
     let vh = vddv/2
-    meas tran hpre max v(hit) from=0.5u to=0.99u
-    meas tran hpost max v(hit) from=1u to=1.5u
+    meas tran hpre max v(hit) from=0.05u to=0.29u
+    meas tran hpost max v(hit) from=0.3u to=0.7u
     let runs = $runs + 1
     set runs = "$&runs"
     if (hpost gt vh) & (hpre lt vh)
+      meas tran thit when v(hit)=$vh_s rise=1
+      set late_s = "$&thit"
       set top_ok = 1
     else
       let lo = $hi_s
@@ -138,13 +145,17 @@ repeat 6
     let dv = $lo_s*1.602177e-19/($cinj_s*1e-15)
     alterparam dcal = $&dv
     reset
-    tran 0.5n 1.5u 0 1n
+    tran 0.5n 0.7u 0 1n
     let vh = vddv/2
-    meas tran hpre max v(hit) from=0.5u to=0.99u
-    meas tran hpost max v(hit) from=1u to=1.5u
+    meas tran hpre max v(hit) from=0.05u to=0.29u
+    meas tran hpost max v(hit) from=0.3u to=0.7u
     let runs = $runs + 1
     set runs = "$&runs"
     if (hpost gt vh) & (hpre lt vh)
+      meas tran thit when v(hit)=$vh_s rise=1
+      if thit gt $late_s
+        set late_s = "$&thit"
+      end
       let hi = $lo_s
       let lo = $lo_s - 640
       set lo_s = "$&lo"
@@ -166,13 +177,17 @@ repeat 5
   let dv = $mid_s*1.602177e-19/($cinj_s*1e-15)
   alterparam dcal = $&dv
   reset
-  tran 0.5n 1.5u 0 1n
+  tran 0.5n 0.7u 0 1n
   let vh = vddv/2
-  meas tran hpre max v(hit) from=0.5u to=0.99u
-  meas tran hpost max v(hit) from=1u to=1.5u
+  meas tran hpre max v(hit) from=0.05u to=0.29u
+  meas tran hpost max v(hit) from=0.3u to=0.7u
   let runs = $runs + 1
   set runs = "$&runs"
   if (hpost gt vh) & (hpre lt vh)
+    meas tran thit when v(hit)=$vh_s rise=1
+    if thit gt $late_s
+      set late_s = "$&thit"
+    end
     set hi_s = $mid_s
   else
     set lo_s = $mid_s
@@ -183,6 +198,7 @@ let thr_dyn_e = ($lo_s + $hi_s)/2
 let thr_gap_e = thr_dyn_e - $qs_s
 let scan_runs = $runs
 let cinj_ff = $cinj_s
-print cinj_ff thr_dyn_e thr_gap_e scan_runs
+let late_ns = ($late_s - tcalv)*1e9
+print cinj_ff thr_dyn_e thr_gap_e scan_runs late_ns
 .endc
 .end

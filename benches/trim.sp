@@ -2,8 +2,9 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8 q=0 leak=0
 .include channel.inc
-.param injen=1 target=2000
-.csparam vddv={vdd} targetv={target}
+* The channel starts from its operating point, so CAL steps at 0.3 us and each run stops 0.4 us later.
+.param injen=1 target=2000 tcal=0.3u
+.csparam vddv={vdd} targetv={target} tcalv={tcal}
 
 * Cinj: a second injection block with its IN held near the channel's IN
 * The channel's own IN cannot be held, so the charge of a CAL step is read here.
@@ -24,14 +25,19 @@ set num_threads=1
 * Cinj from a 0.3 V CAL step
 alterparam dcal = 0.3
 reset
-tran 0.5n 1.4u 0 1n
-meas tran qm_pre find v(qm) at=0.95u
-meas tran qm_post find v(qm) at=1.3u
-meas tran cal_pre avg v(cal) from=0.9u to=0.99u
-meas tran cal_post avg v(cal) from=1.2u to=1.3u
+tran 0.5n 0.7u 0 1n
+meas tran qm_pre find v(qm) at=0.25u
+meas tran qm_post find v(qm) at=0.6u
+meas tran cal_pre avg v(cal) from=0.2u to=0.29u
+meas tran cal_post avg v(cal) from=0.5u to=0.6u
 let cinj_ff = abs(qm_post - qm_pre)/(cal_pre - cal_post)
 print cinj_ff
 set cinj_s = "$&cinj_ff"
+let vh = vddv/2
+set vh_s = "$&vh"
+
+* latest HIT rise after CAL over the search
+set late_s = "$&tcalv"
 
 * search the code from the top bit: keep a bit while the target still fires HIT
 let dv = targetv*1.602177e-19/($cinj_s*1e-15)
@@ -43,11 +49,15 @@ repeat 5
   alterparam code = $&trial
   alterparam dcal = $dv_target
   reset
-  tran 0.5n 1.5u 0 1n
+  tran 0.5n 0.7u 0 1n
   let vh = vddv/2
-  meas tran hpre max v(hit) from=0.5u to=0.99u
-  meas tran hpost max v(hit) from=1u to=1.5u
+  meas tran hpre max v(hit) from=0.05u to=0.29u
+  meas tran hpost max v(hit) from=0.3u to=0.7u
   if (hpost gt vh) & (hpre lt vh)
+    meas tran thit when v(hit)=$vh_s rise=1
+    if thit gt $late_s
+      set late_s = "$&thit"
+    end
     let kept = $code_s + $bit
     set code_s = "$&kept"
   end
@@ -73,11 +83,15 @@ repeat 4
     let dv = $lo_s*1.602177e-19/($cinj_s*1e-15)
     alterparam dcal = $&dv
     reset
-    tran 0.5n 1.5u 0 1n
+    tran 0.5n 0.7u 0 1n
     let vh = vddv/2
-    meas tran hpre max v(hit) from=0.5u to=0.99u
-    meas tran hpost max v(hit) from=1u to=1.5u
+    meas tran hpre max v(hit) from=0.05u to=0.29u
+    meas tran hpost max v(hit) from=0.3u to=0.7u
     if (hpost gt vh) & (hpre lt vh)
+      meas tran thit when v(hit)=$vh_s rise=1
+      if thit gt $late_s
+        set late_s = "$&thit"
+      end
       let hi = $lo_s
       let lo = $lo_s - 320
       set hi_s = "$&hi"
@@ -97,17 +111,22 @@ repeat 4
   let dv = $mid_s*1.602177e-19/($cinj_s*1e-15)
   alterparam dcal = $&dv
   reset
-  tran 0.5n 1.5u 0 1n
+  tran 0.5n 0.7u 0 1n
   let vh = vddv/2
-  meas tran hpre max v(hit) from=0.5u to=0.99u
-  meas tran hpost max v(hit) from=1u to=1.5u
+  meas tran hpre max v(hit) from=0.05u to=0.29u
+  meas tran hpost max v(hit) from=0.3u to=0.7u
   if (hpost gt vh) & (hpre lt vh)
+    meas tran thit when v(hit)=$vh_s rise=1
+    if thit gt $late_s
+      set late_s = "$&thit"
+    end
     set hi_s = $mid_s
   else
     set lo_s = $mid_s
   end
 end
 let thr_trim_e = ($lo_s + $hi_s)/2
-print thr_trim_e
+let late_ns = ($late_s - tcalv)*1e9
+print thr_trim_e late_ns
 .endc
 .end

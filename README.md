@@ -296,8 +296,8 @@ corner with the kit's corner files.
 | `coupling` | `hit_edges`, HIT's rising edges after a charge, on the extracted channel with and without a capacitor added from HIT to IN |
 | `model`, `model_fit` | the model against the extracted channel, and the fit alone (`model/bench.py`) |
 | `krum`, `headroom`, `sfdc`, `replica`, `bias`, `ac`, `method`, `enable` | the review's checks (`doc/design_review.rst`); `bias` and `headroom` read inner nodes by name and include `benches/blocks.inc`, so they run on the blocks' own extractions |
-| `scurve` | `cinj_ff` (Cinj from a second injection circuit with its IN held, in the same run), `thr_static_e` (static trip from a DC sweep of VTH), `thr_dyn_e` (the smallest charge injected through CAL that fires HIT, by bisection bracketed from the static trip, 20 e resolution) and `thr_gap_e`, all in real charge |
-| `trim` | a successive-approximation search of the trim code with 2000 e injected (one transient a bit), `trim_code`, `trim_inside` (1 for codes 1 to 30), then `thr_trim_e`, the trimmed charge-scan threshold |
+| `scurve` | `cinj_ff` (Cinj from a second injection circuit with its IN held, in the same run), `thr_static_e` (static trip from a ramp of VTH and a short DC sweep around it), `thr_dyn_e` (the smallest charge injected through CAL that fires HIT, by bisection bracketed from the static trip, 20 e resolution) and `thr_gap_e`, all in real charge; `late_ns`, HIT's latest rise after CAL in the search, which must stay well inside the 400 ns that each run records after CAL |
+| `trim` | a successive-approximation search of the trim code with 2000 e injected (one transient a bit), `trim_code`, `trim_inside` (1 for codes 1 to 30), then `thr_trim_e`, the trimmed charge-scan threshold, and `late_ns` as in `scurve` |
 | `tdac` | the discriminator and the trim DAC alone: the static trip at each of the 32 codes, from a slow ramp of VTH; `step_min_mv`, `step_max_mv`, `lsb_mv`, `range_lo_mv`, `range_hi_mv` |
 | `inj` | `cinj_ff`, `inj_agree_pct` (OUT2 from a CAL step against the sensor's pulse of the same charge), `cycle_edges` (a whole CAL cycle at 5 fC), `toggle_edges` and `toggle_e` (INJEN toggled with CAL at rest) |
 | `mask` | `mask_edges` (30 fC with MASK high) and `mask_out2_mv` (OUT2 while MASK toggles) |

@@ -137,7 +137,7 @@ Run: `{{noise_command}}`, corner tt, {{noise_netlist}}.
 
 A chip finds a pixel's threshold by injecting charge through Cinj and scanning it. The
 `scurve` bench measures Cinj in the same run (a second injection circuit with its IN held
-by a source), finds the static trip from a DC sweep of VTH, and then bisects on the
+by a source), finds the static trip from a ramp of VTH and a short DC sweep around it, and then bisects on the
 injected charge for the smallest charge that fires HIT. The results table gives the gap
 between the two (row `thr_gap`), the spread of the charge-scan threshold over mismatch
 (row `thr_dyn_sigma`), and the spread after a successive-approximation trim to 2000

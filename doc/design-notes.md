@@ -440,6 +440,29 @@ blocks' own extractions against the channel's flat extraction.
     ss_cold) is unchanged, and a sample takes 52 s of CPU in offset and 143 s in scurve,
     against 111 and 188 s.
 
+77. **The trim and scurve benches ran two thirds of every transient before the injection,
+    and krum ran its second sweep in full** (about 97 s a trim sample and 110 s an scurve
+    sample on the extracted channel). Cause: CAL stepped at 1 us, the bench model's default,
+    and every transient of the charge searches (11 in a trim sample, 7 or 8 in scurve's,
+    besides Cinj and the charge gain) ran to 1.4 or 1.5 us on a 1 ns step. The channel
+    starts from its operating point, so that first microsecond only held HIT's check before
+    CAL and the baselines. krum's second DC sweep, without the pin shunts, ran over +-0.65 V
+    in 261 points, and only the current at OUT1 - VKRUM = +0.6 V is read from it. Fix: trim
+    and scurve step CAL (scurve also the sensor's charge) at 0.3 us, check HIT low from 50
+    to 290 ns and take the baselines before the step, and stop 0.4 us after it. Both print
+    `late_ns`, HIT's latest rise after CAL among the runs of the search that fired, which
+    was 104 to 115 ns in the runs below. krum's second sweep covers +0.55 to +0.65 V on the
+    first sweep's grid. The old decks and the new ones were run on trim at tt (samples 1 to
+    5, and the nominal devices), scurve at tt (nominal, samples 1 to 3) and ss_cold, and
+    krum at tt (nominal, samples 1 to 10, VDD 1.62 to 1.98 V) and at the other three
+    corners. trim_code, trim_inside, cinj_ff, thr_trim_e, thr_static_e, thr_dyn_e,
+    thr_gap_e, scan_runs and every krum figure are unchanged to the last printed digit. Only
+    scurve's gain_mv_fc moves, by 0.0005 mV/fC at tt and on sample 2, below the six digits
+    that the static threshold is computed with. Side by side on the same loaded machine, the
+    nominal run at tt took 112 s against 148 s in trim and 109 s against 142 s in scurve. In
+    the runs above a trim sample took 52 to 60 s against 94 to 105 s, and a krum run 7.4 s
+    against 12.0 s on average.
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
