@@ -29,90 +29,66 @@ charge, time over threshold and time walk, recovery, noise, layouts).
 
 ## Results
 
-Run: `signoff run signoff/lintrel.toml` (signoff 1.6c), as `make test` runs it, on
-2026-12-23 in the work tree, at every corner of the locked limits file (tt 1.80 V 27 C,
-ss_cold 1.62 V -20 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V -20 C) and with signoff's fixed
-mismatch seeds. Every channel row simulates the channel's own flat extraction (Magic,
-capacitance only), which holds the wiring and coupling between the seven blocks. The
-stability, model and tdac benches use each block's own extraction, and the stability bench
-adds the channel's wiring on IN, OUT1, OUTSF and OUT2. That run ended **SIGNOFF FAIL**: the four missed project rows below and the model's rows
-were not yet in `signoff/pending`. They are listed there now; no run has confirmed the
-verdict with them listed.
-Every transistor row of the specification is met at every corner (ENC at ss_hot with 0.07 e
-to spare). `model_peak`, `model_tot` and `model_walk` have no value: the Verilog-A model
-finds no operating point at ss_hot with the parameters fitted from the redesigned
-discriminator, and they stand open in `signoff/pending`. Four of the project's new rows miss and stand in
-`signoff/pending` with their best figures and attempts: the charge-scan threshold's gap
-to the static trip (`thr_gap`, 410 to 930 e against 300 e), its untrimmed spread
-(`thr_dyn_sigma`, 290 e against 250 e), and two of the injection rows (`inj_agree` and
-`inj_toggle_charge`), which the run of IN over the injection circuit spoils. After the
-trim search the spread is 29 e (`trim_sigma`, 40 e asked), and the trim DAC is monotonic
-at every corner and in 30 samples. The five planted circuit faults are caught (5 of 5),
-among them the trim DAC's top bit on the wrong weight. Each drawn cell's own
-configuration (`signoff/lintrel_csa.toml`, `_sf`, `_gain`, `_replica`, `_disc`, `_tdac`,
-`_inj` and `_channel`) ends **SIGNOFF PASS**, with zero DRC errors in Magic and in the
-kit's KLayout deck, an LVS match, the extraction, and its own row at every corner. The
-planted layout fault in `lintrel_disc` is caught by LVS and the one in `lintrel_tdac` by
-its row. The release bars were not tried in this run; the missed project rows would stop a
-release.
-
-The table is signoff's own (`build/signoff/lintrel/spec/table.md`): the specification's
-rows first, then the project's. A "(stretch)" row prints a figure and gates nothing.
-"Worst" is the value farthest from the limit, and "Where" gives its corner and
-conditions.
+The table is signoff's own (`build/signoff/lintrel/spec/table.md`) from
+`signoff run signoff/lintrel.toml` (signoff 1.6c), as `make test` runs it, in a clean-clone
+`.ci/run` of commit eedd72a on 2026-12-24, at every corner of the locked limits file (tt
+1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V -20 C) with signoff's
+fixed mismatch seeds. The specification's rows come first, then the project's. A
+"(stretch)" row prints a figure and gates nothing. "Worst" is the value farthest from the
+limit, and "Where" gives its corner and conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.088 | ns | ss_hot leak=0 q=4e-15 | 35.171 | 41.088 | met |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 90.58 | mV/fC | ss_hot leak=0 q=2e-15 | 90.58 | 118.36 | met |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 236.98 | e | tt, sigma of 100 samples | 236.98 | 236.98 | met |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.261 | mV | ss_hot leak=2e-08 q=3e-14 | 0.033 | 0.261 | met |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_hot leak=2e-08 q=3e-14 | 0 | 0.001 | met |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 6 | 0 | 0.001 | met |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.028 | ns | ss_hot leak=0 q=4e-15 | 35.193 | 41.028 | met |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 91.115 | mV/fC | ss_hot leak=0 q=2e-15 | 91.115 | 119.25 | met |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 212.55 | e | tt, sigma of 100 samples | 212.55 | 212.55 | met |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.265 | mV | ss_hot leak=2e-08 q=3e-14 | 0.033 | 0.265 | met |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0 | 0.001 | met |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 4 | 0 | 0.001 | met |
 | Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | 0 | met |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 249.93 | e rms | ss_hot leak=0 | 196.24 | 249.93 | met |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 223.03 | e rms | tt leak=0 | 223.03 | 223.03 | missed (stretch) |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 245.01 | e rms | ss_hot leak=0 | 191.95 | 245.01 | met |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 218.41 | e rms | tt leak=0 | 218.41 | 218.41 | missed (stretch) |
 | Channel power at typical | at most 55 | 53.263 | uW | tt | 53.263 | 53.263 | met |
-| Model peak at 4 fC against the extracted transistors | at most 10 |  | % |  |  |  | not measured |
+| Model peak at 4 fC against the extracted transistors | at most 10 | 4.2701 | % | tt | 1.4169 | 4.2701 | met |
 | 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
 | 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
 | No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | 0 | met |
-| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 59.381 | deg | ss_hot leak=2e-08 | 59.381 | 63.779 | met |
-| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.885 | deg | ff_cold | 57.885 | 60.566 | met |
-| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 90.828 | mV/fC | ss_hot leak=0 | 90.828 | 121.82 | met |
-| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 90.827 | mV/fC | ss_hot leak=0 | 90.827 | 121.84 | met |
-| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 99.623 | mV/fC | tt leak=2e-08 sample 20 | 99.623 | 112.95 | met |
-| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 2002 | e | tt | 2002 | 2002 | met |
-| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.787 | ns | ss_hot leak=0 q=8e-15 | 30.732 | 55.787 | met |
-| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.211 | ns | tt leak=0 q=4e-15 | 0.031 | 0.211 | met |
-| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.0929 | % | ff_cold leak=0 q=1e-15 | 0.068863 | 1.0929 | met |
+| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 58.751 | deg | ss_hot leak=2e-08 | 58.751 | 63.216 | met |
+| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.881 | deg | ff_cold | 57.881 | 60.561 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 91.356 | mV/fC | ss_hot leak=0 | 91.356 | 122.84 | met |
+| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 91.355 | mV/fC | ss_hot leak=0 | 91.355 | 122.85 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 102.42 | mV/fC | tt leak=2e-08 sample 19 | 102.42 | 115.84 | met |
+| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 1988.7 | e | tt | 1988.7 | 1988.7 | met |
+| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.905 | ns | ss_hot leak=0 q=8e-15 | 30.608 | 55.905 | met |
+| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.212 | ns | tt leak=0 q=4e-15 | 0.03 | 0.212 | met |
+| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.0895 | % | ff_cold leak=0 q=1e-15 | 0.079111 | 1.0895 | met |
 | Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.647 | nA | tt sample 74 | -46.476 | -14.647 | met |
-| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.0067 | us | ss_cold leak=0 | 4.9603 | 7.0067 | met (stretch) |
-| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 6.6925 | us | ss_cold leak=2e-08 | 4.9637 | 6.6925 | met (stretch) |
+| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.146 | us | ss_cold leak=0 | 4.9567 | 7.146 | met (stretch) |
+| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 6.6646 | us | ss_cold leak=2e-08 | 4.9527 | 6.6646 | met (stretch) |
 | HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | 3 | met (stretch) |
 | HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 | 3 | met (stretch) |
-| Loop crossover frequencies (printed): preamplifier | at least 1 | 32.958 | MHz | ss_hot leak=0 | 32.958 | 37.81 | met (stretch) |
-| Loop crossover frequencies (printed): gain stage | at least 1 | 9.255 | MHz | ss_hot | 9.255 | 11.116 | met (stretch) |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.146 | mV | tt leak=2e-08 q=3e-14 | 0.146 | 0.146 | met |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 92.493 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 92.493 | 121.84 | met |
-| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 930 | e | ss_cold | 410 | 930 | missed |
-| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 290.13 | e | tt, sigma of 30 samples | 290.13 | 290.13 | missed |
-| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 28.999 | e | tt, sigma of 30 samples | 28.999 | 28.999 | met |
+| Loop crossover frequencies (printed): preamplifier | at least 1 | 33.858 | MHz | ss_hot leak=0 | 33.858 | 38.869 | met (stretch) |
+| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2559 | MHz | ss_hot | 9.2559 | 11.117 | met (stretch) |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.15 | mV | tt leak=2e-08 q=3e-14 | 0.15 | 0.15 | met |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 93.057 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 93.057 | 122.75 | met |
+| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1150 | e | ss_cold | 670 | 1150 | missed |
+| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 264.6 | e | tt, sigma of 30 samples | 264.6 | 264.6 | missed |
+| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 30.775 | e | tt, sigma of 30 samples | 30.775 | 30.775 | met |
 | Trim search ends inside the code range (1 = code 1 to 30), every one of 30 samples at tt | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met |
-| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 11.544 | % | ff_cold | 6.8107 | 11.544 | missed |
+| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.12474 | % | ff_cold | 0.092188 | 0.12474 | met |
 | HIT edges over a whole CAL cycle at 5 fC, fall and slow return, every corner | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | HIT edges when INJEN rises and falls with CAL at rest, every corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 451.74 | e | ff_cold | 369.42 | 451.74 | missed |
+| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.431 | e | ss_cold | 24.468 | 29.431 | met |
 | Cinj measured in the run at tt (3.5 to 5 fF; 3 % of 150 fF is 4.5 fF) | at least 3.5, at most 5 | 4.0742 | fF | tt | 4.0742 | 4.0742 | met (stretch) |
 | HIT edges after 30 fC with MASK high, every corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.347 | mV | ff_cold | 0.226 | 0.347 | met |
+| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.366 | mV | ff_cold | 0.248 | 0.366 | met |
 | Least step of the static threshold between adjacent trim codes, every corner | at least 0.01 | 0.90497 | mV | ss_cold | 0.90497 | 1.2799 | met |
 | Least step of the static threshold between adjacent trim codes, every one of 30 samples at tt | at least 0.01 | 0.6184 | mV | tt sample 9 | 0.6184 | 1.2072 | met |
 | Trim reach below code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 19.858 | mV | tt | 19.858 | 19.858 | met |
 | Trim reach below code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 17.766 | mV | ss_cold | 17.766 | 17.766 | met |
 | Trim reach above code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 18.611 | mV | tt | 18.611 | 18.611 | met |
 | Trim reach above code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 16.589 | mV | ss_cold | 16.589 | 16.589 | met |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.97289 | nA | ss_hot | 0.28424 | 0.97289 | met (stretch) |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.9729 | nA | ss_hot | 0.28423 | 0.9729 | met (stretch) |
 | EN low: HIT held low | at most 10 | 6.2135e-06 | mV | ss_hot | 3.2263e-06 | 6.2135e-06 | met (stretch) |
 | R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 137.55 | nS | ss_cold | 117.62 | 137.55 | missed (stretch) |
 | R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 60.452 | nA | ss_cold | 60.452 | 62.353 | met (stretch) |
@@ -127,18 +103,41 @@ conditions.
 | R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.38203 | 0.56851 | met (stretch) |
 | R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9426 | MOhm | ff_cold | 4.9426 | 5.4435 | met (stretch) |
 | R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6151 | MOhm | ss_hot | 4.9963 | 5.6151 | met (stretch) |
-| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0313 | 0.033 | met (stretch) |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 94.567 | ns | ff_cold | 94.567 | 165.52 | missed (stretch) |
+| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0316 | 0.033 | met (stretch) |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 93.026 | ns | ff_cold | 93.026 | 163.61 | missed (stretch) |
 | R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 72.751 | ns | ff_cold | 72.751 | 110.42 | missed (stretch) |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 87.33 | mV/fC | ss_cold | 87.33 | 114.1 | met (stretch) |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.74 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.042 | 2.74 | missed (stretch) |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 249.93 | e rms | ss_hot leak=0 | 196.24 | 249.93 | missed (stretch) |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 87.88 | mV/fC | ss_cold | 87.88 | 115 | met (stretch) |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.797 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.042 | 2.797 | missed (stretch) |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 245.01 | e rms | ss_hot leak=0 | 191.95 | 245.01 | missed (stretch) |
 | R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met (stretch) |
 | Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 1 | 1 | met (stretch) |
 | Case 1 of the second review: HIT edges after 1 and 30 fC on the extracted channel, nothing added (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | 1 | met |
-| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 |  | % |  |  |  | not measured |
-| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 |  | ns |  |  |  | not measured |
+| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 9.3117 | % | ss_hot | 9.0003 | 9.3117 | met |
+| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.3061 | ns | ss_hot | 2.0549 | 2.3061 | met |
 | Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4576 | V/us | ff_cold | 1.7647 | 2.4576 | met |
+
+That run ended **SIGNOFF OPEN** (its last line: SIGNOFF OPEN lintrel (not signed off)),
+with only the two rows named below open, both listed in `signoff/pending`; only SIGNOFF PASS is
+signed off. Every row of the specification is met at every corner, the model's rows
+included, and every channel row simulates the channel's own flat extraction (Magic,
+capacitance only), which holds the wiring and coupling between the seven blocks. The
+stability, model and tdac benches use each block's own extraction, and the stability bench
+adds the channel's wiring on IN, OUT1, OUTSF and OUT2. The injection rows are met now that
+the injection circuit stands over Cf1 (IN's wiring fell from 28.6 to 15.4 fF, and ENC at
+ss_hot from 249.9 to 245.0 e). Two of the project's rows miss and stand in
+`signoff/pending` with their best figures and three recorded attempts: the charge-scan
+threshold's gap to the static trip (`thr_gap`, 670 to 1150 e in real charge against 300 e)
+and its untrimmed spread (`thr_dyn_sigma`, 264.6 e against 250 e). After the trim search
+the spread is 30.8 e (`trim_sigma`, 40 e asked). This figure is noiseless, because the
+transistor bench has no noise in its transients. The five planted circuit faults are
+caught (5 of 5), among them the trim DAC's top bit on the wrong weight. Each drawn cell's
+own configuration (`signoff/lintrel_csa.toml`, `_sf`, `_gain`, `_replica`, `_disc`,
+`_tdac`, `_inj` and `_channel`) ends **SIGNOFF PASS**, with zero DRC errors in Magic and
+in the kit's KLayout deck, an LVS match, the extraction, and its own row at every corner,
+and the planted layout fault in `lintrel_disc` is caught by LVS and the one in
+`lintrel_tdac` by its row. The whole `.ci/run` took 68 minutes on this machine's 8 cores.
+The release bars were not tried in this run, and the two missed project rows would stop a
+release.
 
 What is still open, and why, is `signoff/pending` (`make test` prints it). The review
 findings and the runs that cover them are in `doc/design_review.rst`, and every failure

@@ -38,7 +38,7 @@ every corner, so the chip's bias generator must hold them over process and tempe
 | IN | in/out | sensor node | 150 fF sensor with a charge `q` and a leakage `leak` (0 to 20 nA) |
 | HIT | out | rail to rail | high while OUT2 is below VTH; 10 fF load |
 | VREF | in | voltage | 1.10 V through 10 kOhm; 0.9 to 1.3 V allowed |
-| VTH | in | voltage | VREF - 35.9 mV, 2000 electrons at the typical gain |
+| VTH | in | voltage | VREF - 39.8 mV, 2000 electrons at the typical gain |
 | VKRUM | in | voltage | 0.35 V through 10 kOhm; gates only |
 | IBCSA | in | current | 1.00 uA into the pin |
 | IFF | in | current | 0.60 uA into the pin, divided 10:1 to the Krummenacher tail |
@@ -46,6 +46,16 @@ every corner, so the chip's bias generator must hold them over process and tempe
 | IBGAIN | in | current | 0.40 uA into the pin |
 | IREP | in | current | 0.50 uA into the pin, divided 70:1 in the replica |
 | IBDISC | in | current | 0.40 uA into the pin |
+| ITRIM | in | current | 0.13 uA into the pin, divided on chip for the trim DAC's unit step |
+| CAL | in | voltage | rests at VDD - 0.20 V through 1 kOhm; a fall of dV injects Cinj dV of electrons |
+| CALREST | in | voltage | VDD - 0.20 V, CAL's resting level, through 10 kOhm |
+| INJEN | in | logic level | high connects Cinj to CAL, low holds it on CALREST; change it with CAL at rest |
+| MASK | in | logic level | high holds HIT low while the channel stays biased |
+| TRIM4 | in | logic level | trim code, bit 4 (offset binary; code 16 is the untrimmed channel) |
+| TRIM3 | in | logic level | trim code, bit 3 |
+| TRIM2 | in | logic level | trim code, bit 2 |
+| TRIM1 | in | logic level | trim code, bit 1 |
+| TRIM0 | in | logic level | trim code, bit 0 |
 | EN | in | logic level | high (VDD) turns the channel on; low turns every branch off and holds HIT low |
 | VDD | supply | power | 1.62 to 1.98 V, 1.80 V typical |
 | VSS | supply | ground | 0 V |
@@ -54,6 +64,18 @@ Each voltage pin is fed through 10 kOhm with 1 pF on the pin. Each current pin i
 from VDD by a current source with 100 MOhm and 1 pF beside it. The pin currents are
 divided on chip to the nA branches, because a source's own output resistance would swamp
 a nA pin. VTH sets the threshold as the step VREF - VTH.
+
+CAL, CALREST and INJEN inject a test charge: with INJEN high, a fall of CAL by dV puts
+Cinj dV of electrons into IN, and CAL must return slowly (at most 0.5 nA through Cinj) so
+that the opposite charge fires nothing. Change INJEN only with CAL at rest. MASK, TRIM4
+to TRIM0, ITRIM, CAL, CALREST and INJEN are labelled on their blocks' own pins inside the
+channel, where a pixel's configuration register and column lines will reach them.
+
+A hit is valid once the channel has settled. After power-up or after EN rises, OUT2 takes
+up to 9 us to come within 2 mV of its baseline (rows `startup_settle` and
+`startup_power_settle`), and HIT may fire a few times meanwhile (rows
+`startup_power_edges` and `startup_enable_edges`). Take hits from 10 us after power-up
+or after EN rises, as the start-up rows do.
 
 ## Operating conditions
 
@@ -79,75 +101,93 @@ value at tt. A "(stretch)" row prints a figure and gates nothing.
 the wiring and coupling between the blocks, and the blocks' own extractions for the
 stability rows and the model's fit. "model against extraction" means the Verilog-A
 model compared with the extracted channel, and "schematic" the hand-written netlists.
-Extracted in this run: `lintrel_channel`, `lintrel_csa`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`; schematic only: none.
+Extracted in this run: `lintrel_channel`, `lintrel_csa`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`, `lintrel_tdac`, `lintrel_inj`; schematic only: none.
 
 These are the rows of the specification:
 
 | Row | Limit | Worst | Unit | Where | Typical | Met | Source |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.536 | ns | ss_hot leak=0 q=4e-15 | 38.85 | yes | extraction |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 93.132 | mV/fC | ss_hot leak=0 q=2e-15 | 107.6 | yes | extraction |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 207.75 | e | tt, sigma of 100 samples | 207.8 | yes | extraction |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.25 | mV | ss_hot leak=2e-08 q=3e-14 | 0.14 | yes | extraction |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_hot leak=2e-08 q=3e-14 | 0 | yes | extraction |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 22 | 3.333e-05 (mean) | yes | extraction |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.028 | ns | ss_hot leak=0 q=4e-15 | 37.95 | yes | extraction |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 91.115 | mV/fC | ss_hot leak=0 q=2e-15 | 104.7 | yes | extraction |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 212.55 | e | tt, sigma of 100 samples | 212.5 | yes | extraction |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.265 | mV | ss_hot leak=2e-08 q=3e-14 | 0.15 | yes | extraction |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0.001 | yes | extraction |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 4 | 0.0001 (mean) | yes | extraction |
 | Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | yes | extraction |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 241.43 | e rms | ss_hot leak=0 | 214.1 | yes | extraction |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 214.07 | e rms | tt leak=0 | 214.1 | no (stretch) | extraction |
-| Channel power at typical | at most 55 | 52.078 | uW | tt | 52.08 | yes | extraction |
-| Model peak at 4 fC against the extracted transistors | at most 10 | 2.1507 | % | ss_hot | 0.4098 | yes | model against extraction |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 245.01 | e rms | ss_hot leak=0 | 218.4 | yes | extraction |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 218.41 | e rms | tt leak=0 | 218.4 | no (stretch) | extraction |
+| Channel power at typical | at most 55 | 53.263 | uW | tt | 53.26 | yes | extraction |
+| Model peak at 4 fC against the extracted transistors | at most 10 | 4.2701 | % | tt | 4.27 | yes | model against extraction |
 | 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | yes | extraction |
 | 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | yes | extraction |
 | No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | yes | extraction |
-| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 54.011 | deg | ss_hot leak=2e-08 | 55.45 to 55.57 | yes | extraction |
-| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 55.495 | deg | ff_cold | 55.8 | yes | extraction |
-| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 93.439 | mV/fC | ss_hot leak=0 | 107.8 to 110.1 | yes | extraction |
-| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 93.439 | mV/fC | ss_hot leak=0 | 107.8 to 110.1 | yes | extraction |
-| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 106.47 | mV/fC | tt leak=2e-08 sample 26 | 111 (mean) | yes | extraction |
+| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 58.751 | deg | ss_hot leak=2e-08 | 60.44 to 60.59 | yes | extraction |
+| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.881 | deg | ff_cold | 58.4 | yes | extraction |
+| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 91.356 | mV/fC | ss_hot leak=0 | 104.9 to 107.6 | yes | extraction |
+| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 91.355 | mV/fC | ss_hot leak=0 | 104.9 to 107.6 | yes | extraction |
+| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 102.42 | mV/fC | tt leak=2e-08 sample 19 | 107.4 (mean) | yes | extraction |
 
 These rows are the project's own (design-review findings, start-up, kickback and budgets):
 
 | Row | Limit | Worst | Unit | Where | Typical | Met | Source |
 |---|---|---|---|---|---|---|---|
-| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 2046.3 | e | tt | 2046 | yes | extraction |
-| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.933 | ns | ss_hot leak=0 q=8e-15 | 32.2 to 52.96 | yes | extraction |
-| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.938 | ns | ss_hot leak=0 q=4e-15 | 0.381 to 0.882 | yes | extraction |
-| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.3293 | % | ff_cold leak=0 q=1e-15 | 0.181 to 1.152 | yes | extraction |
+| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 1988.7 | e | tt | 1989 | yes | extraction |
+| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.905 | ns | ss_hot leak=0 q=8e-15 | 33.18 to 53.03 | yes | extraction |
+| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.212 | ns | tt leak=0 q=4e-15 | 0.106 to 0.212 | yes | extraction |
+| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.0895 | % | ff_cold leak=0 q=1e-15 | 0.1561 to 0.9405 | yes | extraction |
 | Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.647 | nA | tt sample 74 | -27.49 (mean) | yes | extraction |
-| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.2288 | us | ss_cold leak=0 | 5.199 to 6.338 | yes (stretch) | extraction |
+| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.146 | us | ss_cold leak=0 | 5.201 to 6.303 | yes (stretch) | extraction |
+| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 6.6646 | us | ss_cold leak=2e-08 | 5.136 to 5.881 | yes (stretch) | extraction |
 | HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | yes (stretch) | extraction |
 | HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 to 3 | yes (stretch) | extraction |
-| Loop crossover frequencies (printed): preamplifier | at least 1 | 39.394 | MHz | ss_hot leak=0 | 42.12 to 42.46 | yes (stretch) | extraction |
-| Loop crossover frequencies (printed): gain stage | at least 1 | 10.51 | MHz | ss_hot | 11.64 | yes (stretch) | extraction |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.14 | mV | tt leak=2e-08 q=3e-14 | 0.14 | yes | extraction |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 94.633 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 109.7 | yes | extraction |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.76684 | nA | ss_hot | 0.6011 | yes (stretch) | extraction |
-| EN low: HIT held low | at most 10 | 0.001067 | mV | ss_hot | 0.000558 | yes (stretch) | extraction |
+| Loop crossover frequencies (printed): preamplifier | at least 1 | 33.858 | MHz | ss_hot leak=0 | 35.82 to 36.13 | yes (stretch) | extraction |
+| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2559 | MHz | ss_hot | 10.26 | yes (stretch) | extraction |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.15 | mV | tt leak=2e-08 q=3e-14 | 0.15 | yes | extraction |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 93.057 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 107.4 | yes | extraction |
+| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1150 | e | ss_cold | 670 | no | extraction |
+| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 264.6 | e | tt, sigma of 30 samples | 264.6 | no | extraction |
+| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 30.775 | e | tt, sigma of 30 samples | 30.78 | yes | extraction |
+| Trim search ends inside the code range (1 = code 1 to 30), every one of 30 samples at tt | at least 1 | 1 |  | tt sample 1 | 1 (mean) | yes | extraction |
+| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.12474 | % | ff_cold | 0.1177 | yes | extraction |
+| HIT edges over a whole CAL cycle at 5 fC, fall and slow return, every corner | at least 1, at most 1 | 1 |  | tt | 1 | yes | extraction |
+| HIT edges when INJEN rises and falls with CAL at rest, every corner | at most 0 | 0 |  | tt | 0 | yes | extraction |
+| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.431 | e | ss_cold | 25.04 | yes | extraction |
+| Cinj measured in the run at tt (3.5 to 5 fF; 3 % of 150 fF is 4.5 fF) | at least 3.5, at most 5 | 4.0742 | fF | tt | 4.074 | yes (stretch) | extraction |
+| HIT edges after 30 fC with MASK high, every corner | at most 0 | 0 |  | tt | 0 | yes | extraction |
+| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.366 | mV | ff_cold | 0.311 | yes | extraction |
+| Least step of the static threshold between adjacent trim codes, every corner | at least 0.01 | 0.90497 | mV | ss_cold | 1.216 | yes | extraction |
+| Least step of the static threshold between adjacent trim codes, every one of 30 samples at tt | at least 0.01 | 0.6184 | mV | tt sample 9 | 1.043 (mean) | yes | extraction |
+| Trim reach below code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 19.858 | mV | tt | 19.86 | yes | extraction |
+| Trim reach below code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 17.766 | mV | ss_cold | not run at tt | yes | extraction |
+| Trim reach above code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 18.611 | mV | tt | 18.61 | yes | extraction |
+| Trim reach above code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 16.589 | mV | ss_cold | not run at tt | yes | extraction |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.9729 | nA | ss_hot | 0.815 | yes (stretch) | extraction |
+| EN low: HIT held low | at most 10 | 6.2135e-06 | mV | ss_hot | 4.159e-06 | yes (stretch) | extraction |
 | R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 137.55 | nS | ss_cold | 122.9 | no (stretch) | extraction |
 | R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 60.452 | nA | ss_cold | 61.49 | yes (stretch) | extraction |
 | R1: current into IN rises with OUT1 (1 = negative feedback) | at least 1 | 1 |  | tt | 1 | yes (stretch) | extraction |
-| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 112.8 | mV | ff_cold leak=0 | 119.2 | yes (stretch) | extraction |
+| R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 77.47 | mV | ss_cold leak=0 | 119.2 | yes (stretch) | extraction |
 | R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 535.06 | mV | ss_cold leak=2e-08 | 865.8 to 962 | yes (stretch) | extraction |
 | R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.95527 |  | ff_cold | 0.9559 | yes (stretch) | extraction |
 | R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 276.11 | mV | ss_cold | 612.8 | yes (stretch) | extraction |
 | R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.2136 | MOhm | tt vdd=1.98 | 5.214 to 5.255 | yes (stretch) | extraction |
-| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.406 | % | tt vdd=1.98 | 1.812 to 2.406 | yes (stretch) | extraction |
+| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.4058 | % | tt vdd=1.98 | 1.812 to 2.406 | yes (stretch) | extraction |
 | R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.1198 | % | tt vdd=1.98 | 1.535 to 2.12 | yes (stretch) | extraction |
 | R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.5685 | yes (stretch) | extraction |
 | R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9426 | MOhm | ff_cold | 5.205 | yes (stretch) | extraction |
 | R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6151 | MOhm | ss_hot | 5.265 | yes (stretch) | extraction |
 | R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | not run at tt | yes (stretch) | extraction |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 92.242 | ns | ff_cold | 126.1 | no (stretch) | extraction |
-| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 74.462 | ns | ff_cold | 88.79 | no (stretch) | extraction |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 90.64 | mV/fC | ss_cold | 104.6 | yes (stretch) | extraction |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.767 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | not run at tt | no (stretch) | extraction |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 241.43 | e rms | ss_hot leak=0 | 214.1 | no (stretch) | extraction |
-| R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0.001 | yes (stretch) | extraction |
-| Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 0 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 0 to 1 | no (stretch) | extraction |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 93.026 | ns | ff_cold | 126.9 | no (stretch) | extraction |
+| R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 72.751 | ns | ff_cold | 87.99 | no (stretch) | extraction |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 87.88 | mV/fC | ss_cold | 101.7 | yes (stretch) | extraction |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.797 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | not run at tt | no (stretch) | extraction |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 245.01 | e rms | ss_hot leak=0 | 218.4 | no (stretch) | extraction |
+| R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | yes (stretch) | extraction |
+| Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 1 | yes (stretch) | extraction |
 | Case 1 of the second review: HIT edges after 1 and 30 fC on the extracted channel, nothing added (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | yes | extraction |
-| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 6.9801 | % | ss_hot | 4.04 | yes | model against extraction |
-| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 1.8512 | ns | ss_hot | 1.809 | yes | model against extraction |
-| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4575 | V/us | ff_cold | 2.069 | yes | extraction |
+| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 9.3117 | % | ss_hot | 9 | yes | model against extraction |
+| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.3061 | ns | ss_hot | 2.055 | yes | model against extraction |
+| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4576 | V/us | ff_cold | 2.07 | yes | extraction |
 
 ## Curves
 
@@ -159,8 +199,8 @@ runs are not part of CI, and `make datasheet` repeats them.
 ![OUT2 against time](img/pulse_out2.png)
 
 OUT2 falls from its baseline and returns with the gain stage's time constant. At 4 fC
-the excursion is 429 mV and reaches 90 % of its peak 38.9 ns after the
-injection. At 30 fC OUT2 is held within 50 mV of VSS for 249 ns, then returns
+the excursion is 411 mV and reaches 90 % of its peak 37.9 ns after the
+injection. At 30 fC OUT2 is held within 50 mV of VSS for 247 ns, then returns
 and overshoots its baseline before it settles (see the recovery curve below).
 
 Run: `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2f,4f,8f,16f,30f --at leak=0 --out build/datasheet/pulse -j 2`, corner tt, `lintrel_channel` extracted.
@@ -169,7 +209,7 @@ Run: `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2
 
 ![Charge gain against charge](img/gain.png)
 
-The gain is 107.6 mV/fC at 2 fC and 107.2 mV/fC at 4 fC. At larger charges
+The gain is 104.7 mV/fC at 2 fC and 102.7 mV/fC at 4 fC. At larger charges
 the excursion is limited by OUT2's swing (1099 mV at 30 fC), so the gain falls.
 
 Run: the same pulse sweep, `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2f,4f,8f,16f,30f --at leak=0 --out build/datasheet/pulse -j 2`, corner tt, `lintrel_channel` extracted.
@@ -180,19 +220,19 @@ Run: the same pulse sweep, `signoff sim signoff/lintrel.toml pulse --corner tt -
 
 The model gives the time over threshold and the time walk from 1 to 30 fC, and the points
 are the transistor channel at 1, 4, 10 and 30 fC. Walk is HIT's delay from the injection
-less that at 30 fC. At 1 fC the model gives 16.5 ns of walk and the
-transistors 16.5 ns.
+less that at 30 fC. At 1 fC the model gives 14.4 ns of walk and the
+transistors 13.1 ns.
 
-Run: `signoff sim signoff/lintrel.toml model --corner tt --samples 0 --out build/datasheet/model -j 2`, corner tt, model against `lintrel_csa`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`, `lintrel_channel` extracted.
+Run: `signoff sim signoff/lintrel.toml model --corner tt --samples 0 --out build/datasheet/model -j 2`, corner tt, model against `lintrel_csa`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`, `lintrel_tdac`, `lintrel_inj`, `lintrel_channel` extracted.
 
 ### Recovery after a large hit
 
 ![Recovery after 30 fC with 20 nA of leakage](img/recovery.png)
 
 A 2 fC calibration charge at 0.3 us is followed by 30 fC at 2 us, with 20 nA of
-leakage. HIT stays high for 660 ns. From 2 us after HIT rises to the end
-of the record, OUT2 stays within 0.14 mV of its baseline, and over the
-last 2 us it moves 0 mV peak to peak.
+leakage. HIT stays high for 675 ns. From 2 us after HIT rises to the end
+of the record, OUT2 stays within 0.15 mV of its baseline, and over the
+last 2 us it moves 0.001 mV peak to peak.
 
 Run: `signoff sim signoff/lintrel.toml recovery --corner tt --samples 0 --at q=30f --at leak=20n --out build/datasheet/recovery -j 2`, corner tt, `lintrel_channel` extracted.
 
@@ -201,10 +241,28 @@ Run: `signoff sim signoff/lintrel.toml recovery --corner tt --samples 0 --at q=3
 ![Output noise density at OUT2](img/noise.png)
 
 The output noise density at OUT2 with no leakage, from ngspice's `.noise` with the
-current source at IN. Its integral from 1 kHz to 10 GHz is 3690 uV rms,
-which is 214 electrons rms at the charge gain found in the same run.
+current source at IN. Its integral from 1 kHz to 10 GHz is 3665 uV rms,
+which is 218 electrons rms at the charge gain found in the same run.
 
 Run: `signoff sim signoff/lintrel.toml noise --corner tt --samples 0 --out build/datasheet/noise -j 2`, corner tt, `lintrel_channel` extracted.
+
+### Threshold and trim
+
+![Static threshold against the trim code](img/trim.png)
+
+A chip finds a pixel's threshold by injecting charge through Cinj and scanning it. The
+`scurve` bench measures Cinj in the same run (a second injection circuit with its IN held
+by a source), finds the static trip from a ramp of VTH and a short DC sweep around it, and then bisects on the
+injected charge for the smallest charge that fires HIT. The results table gives the gap
+between the two (row `thr_gap`), the spread of the charge-scan threshold over mismatch
+(row `thr_dyn_sigma`), and the spread after a successive-approximation trim to 2000
+electrons (row `trim_sigma`).
+
+The trim DAC shifts the static trip by 1.24 mV a code at tt, over
+-19.9 to +18.6 mV either side of code 16. The least step over the four corners is
+0.90 mV, at ss_cold.
+
+Run: `signoff sim signoff/lintrel.toml tdac --samples 0 --out build/datasheet/tdac -j 4`, every corner, `lintrel_disc`, `lintrel_tdac` extracted.
 
 ## Blocks
 
@@ -214,20 +272,26 @@ Run: `signoff sim signoff/lintrel.toml noise --corner tt --samples 0 --out build
 | `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | PMOS lvt source follower in its own n-well, biased at ten times IBSF, which drives the coupling capacitor. |
 | `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | Cc = 60 fF into an OTA with + at VREF, Cf2 = 20 fF and the PMOS lvt feedback transistor Mfb2 from OUT2 back to its input. The gain Cc/Cf2 = 3 comes from identical MIM units, and OUT2 rests at VREF. |
 | `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | A replica of Mfb2 with its source and well on VREF carries a known fraction of IREP, so VFB2 follows VREF and sets Mfb2's resistance with no fixed step below VREF. |
-| `lintrel_disc` | OUT2 VTH HIT IBDISC EN VDD VSS | Continuous-time discriminator. A unity-gain follower buffers OUT2, so OUT2 sees the same load whether HIT fires or not. The comparator has a large common-centroid input pair and a little hysteresis, and a NOR with the enable drives HIT rail to rail. |
+| `lintrel_disc` | OUT2 VTH HIT IBDISC TRA TRB MASK EN VDD VSS | Continuous-time discriminator. A unity-gain follower buffers OUT2, so OUT2 sees the same load whether HIT fires or not, and takes the trim currents at its two nodes (TRA, TRB). The comparator has a common-centroid input pair and a light load for speed, and a NOR with the enable and MASK drives HIT rail to rail. |
+| `lintrel_tdac` | TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITRIM TRA TRB EN VDD VSS | 5-bit offset-binary trim DAC. ITRIM is divided into 31 identical units in binary groups, and each bit steers its group to TRA or TRB, so no two codes are equal and code 16 is the untrimmed channel. |
+| `lintrel_inj` | IN CAL CALREST INJEN EN VDD VSS | Test injection: a MIM capacitor of about 4 fF (measured in every run that injects) from IN to a plate that follows CAL while INJEN and EN are high and is held on CALREST otherwise. |
 
 With EN low every mirror is off, no node floats and HIT is held low.
 
 ## Layout
 
-The five blocks and the channel come from one gdstk script (`layout/`), and `make
+The seven blocks and the channel come from one gdstk script (`layout/`), and `make
 layout-png` writes the pictures. Each is checked in Magic (DRC and extraction), the kit's
 KLayout deck and netgen (LVS) by its own sign-off configuration. The channel stacks the
 gain stage with the replica on its left (xmrep level with Mfb2, 2 um apart), the
 discriminator right over the gain stage so that OUT2 stays short, then the follower and
 the preamplifier. The bias and supply pins run down a bus of metal 4 tracks on the left
 to the bottom edge, IN stays at the preamplifier's edge for the bump above, and OUTSF
-and OUT2 cross the blocks on metal 5.
+and OUT2 cross the blocks on metal 5. The trim DAC is placed where it grows the outline
+least, clear of the other routes, and is joined to the discriminator and to its
+neighbours' supplies on metal 5. The injection circuit stands over the preamplifier's left
+edge with Cinj right over Cf1, so that IN reaches it by a short metal 4 drop that crosses
+nothing of the circuit.
 
 ![lintrel_channel](img/lintrel_channel.png)
 
@@ -252,3 +316,11 @@ and OUT2 cross the blocks on metal 5.
 ![lintrel_disc](img/lintrel_disc.png)
 
 *`lintrel_disc`*
+
+![lintrel_tdac](img/lintrel_tdac.png)
+
+*`lintrel_tdac`*
+
+![lintrel_inj](img/lintrel_inj.png)
+
+*`lintrel_inj`*
