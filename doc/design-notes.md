@@ -290,7 +290,8 @@ the extracted channel.
     path.
 
 The model's Krummenacher return is sharper than the transistors', whose discharge
-current builds over about 150 ns. With note 75's plateau pole, ToT at 10 fC runs long
+current builds over about 150 ns. With note 75's plateau pole (runs before the injection
+circuit moved over Cf1), ToT at 10 fC runs long
 (318.0 against 305.2 ns at tt, 366.3 against 336.0 ns at ss_hot), and at ff_cold, which
 no ToT row covers, ToT at 30 fC is 14.3 % short.
 
@@ -421,7 +422,8 @@ blocks' own extractions against the channel's flat extraction.
     plateau (the preamplifier's own 30 fC record fits a 43 ns pole there at tt, against
     21 ns for small signals), so the model's pole moves from `tkrum` to a fitted `tplat`
     with the square of the share of the plateau. ToT is then within 8.9 % at tt and 9.0 %
-    at ss_hot, and the peak at 4 fC within 5.0 %. With the fourth power in place of the
+    at ss_hot (9.0 and 9.3 % once the injection circuit moved over Cf1, in the
+    clean-clone CI run of commit eedd72a), and the peak at 4 fC within 5.0 %. With the fourth power in place of the
     square, ToT at 10 fC ran 11 % long at ss_hot.
 
 ## Run time of the spec check
@@ -462,6 +464,13 @@ blocks' own extractions against the channel's flat extraction.
     nominal run at tt took 112 s against 148 s in trim and 109 s against 142 s in scurve. In
     the runs above a trim sample took 52 to 60 s against 94 to 105 s, and a krum run 7.4 s
     against 12.0 s on average.
+
+78. **make datasheet's tdac run at ff_cold stopped after 30 minutes** ("ngspice had not
+    finished", `signoff sim signoff/lintrel.toml tdac --samples 0 -j 4` while a clean-clone
+    `.ci/run` used the other cores). Cause: 32 slow VTH ramps on the discriminator block at
+    ff_cold with four more jobs than cores. Fix: none in the bench. The same command, run
+    again with the machine free, finished at every corner and gave the datasheet's trim
+    curve. Run make datasheet on a machine that CI does not share.
 
 ## Runs recorded here
 
