@@ -5,6 +5,7 @@ TEMP   ?=
 Q      ?= 4fC
 LEAK   ?= 0n
 PY_BOOT ?= python3
+JOBS   ?= 2
 SHELL  := bash
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -12,7 +13,7 @@ PACKAGES := numpy scipy pytest matplotlib gdstk
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := csa_step gain_step disc_step krum sfdc replica stability pulse headroom
 
-.PHONY: all venv sim pex corners mc test gmid layout layout-png crossings model datasheet clean
+.PHONY: all venv sim pex corners mc test gmid layout layout-png crossings hits model datasheet clean
 
 all: test
 
@@ -65,6 +66,13 @@ test: venv
 	  [ $$status -eq 0 ] || rc=1; \
 	done; \
 	echo "== signoff/pending: what is still open =="; cat signoff/pending; exit $$rc
+
+# HIT's edges after 1 to 30 fC with 0 to 20 nA and VREF 0.9 to 1.3 V at the crossings
+# (corners/hits.toml), on the extracted channel; not part of CI
+hits: layout
+	@mkdir -p build
+	@set -o pipefail; PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim corners/hits.toml coupling \
+	  --out build/hits -j $(JOBS) 2>&1 | tee build/hits.log
 
 model: layout
 	@mkdir -p build

@@ -8,7 +8,7 @@ chitin hit in {chit}
 
 .control
 set num_threads=1
-tran 0.5n 4u 0 1n
+tran 0.5n 5u 0 1n
 let vh = vddv/2
 let n = 0
 let tr = -1

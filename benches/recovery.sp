@@ -27,6 +27,21 @@ meas tran thit when v(hit)=$&vh rise=1 td=1.99u
 let tfall = -1
 meas tran tfall when v(hit)=$&vh fall=1 td=1.99u
 print cal_mv_fc excursion_mv drift_mv
+
+* count HIT's rising edges after the large charge
+let n = 0
+let k = 1
+while k lt 50
+  let tr = -1
+  meas tran tr when v(hit)=$&vh rise=$&k td=1.99u
+  if tr lt 1.99u
+    break
+  end
+  let n = k
+  let k = k + 1
+end
+let hit_edges = n
+print hit_edges
 if (thit gt tqv) & (hpre lt vh) & (excursion_mv gt 36.5) & (cal_mv_fc ge 40)
   if tfall gt thit
     let tot_ns = (tfall - thit)*1e9

@@ -6,8 +6,8 @@ import gdstk
 
 import rows
 import units
-from rows import (bridge, check_stubs, diode, land_stubs, drain_x, entries_of, gate_x, left_x, strip_under,
-                  tie_dummy, tie_source, well_over)
+from rows import (bridge, check_stubs, diode, land_stubs, drain_x, entries_of, gate_x, left_x, right_x,
+                  strip_under, tie_dummy, tie_source, well_over)
 
 N, NLVT, P, PLVT = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
@@ -66,16 +66,23 @@ UNITS = {
     "xm_kt_off": (N, 0.42, 0.5, "tail_k", "enb", "VSS"),
     "xm_rv2": (PLVT, 0.42, 6, "rv_m", "VKRUM", "tail_k"),
     "xm_rv1": (PLVT, 0.42, 6, "ks_v", "VKRUM", "rv_m"),
-    "xm_ro2": (PLVT, 0.42, 3.3, "ro_m", "VKRUM", "tail_k"),
-    "xm_ro1": (PLVT, 0.42, 3.3, "ks_o", "VKRUM", "ro_m"),
+    "xm_ro2": (PLVT, 0.42, 3, "ro_m", "VKRUM", "tail_k"),
+    "xm_ro1": (PLVT, 0.42, 3, "ks_o", "VKRUM", "ro_m"),
     "xm_kv1": (PLVT, 0.42, 2, "kv_m", "VKRUM", "ks_v"),
     "xm_kv2": (PLVT, 0.42, 2, "IN", "VKRUM", "kv_m"),
     "xm_ko1": (PLVT, 0.42, 2, "ko_m", "OUT1", "ks_o"),
     "xm_ko2": (PLVT, 0.42, 2, "km_d", "OUT1", "ko_m"),
-    "xm_kd1": (NLVT, 0.7, 1.4, "km_d", "km_d", "kd_m"),
-    "xm_kd2": (NLVT, 0.7, 1.4, "kd_m", "km_d", "VSS"),
-    "xm_km1": (NLVT, 0.7, 1.4, "IN", "km_d", "km_m"),
-    "xm_km2": (NLVT, 0.7, 1.4, "km_m", "km_d", "VSS"),
+    "xm_kd1": (NLVT, 0.42, 1, "km_d", "km_d", "kd_m"),
+    "xm_kd2": (NLVT, 0.42, 1, "kd_m", "km_d", "VSS"),
+    "xm_km1": (NLVT, 0.42, 1, "IN", "km_d", "km_m"),
+    "xm_km2": (NLVT, 0.42, 1, "km_m", "km_d", "VSS"),
+    "xm_ka_copy": (NLVT, 0.42, 0.5, "ka_sense", "km_d", "VSS"),
+    # drawn with km_d on its upper side, so that it joins the mirror's gates above
+    "xm_ka_feed": (NLVT, 0.42, 0.5, "km_d", "ka_sense", "ka_g"),
+    "xm_ka_off": (NLVT, 0.42, 0.5, "ka_sense", "enb", "VSS"),
+    "xm_ka_ref": (PLVT, 0.42, 10, "ka_sense", "pf", "VDD"),
+    "xm_ka_diode": (P, 0.42, 0.5, "ka_g", "ka_g", "VDD"),
+    "xm_ka_comp": (P, 0.42, 0.5, "tail_k", "ka_g", "VDD"),
 }
 for i in range(1, 5):
     UNITS[f"xm_ib{i}"] = (N, 0.42, 1, "IBCSA", "IBCSA", "VSS")
@@ -88,11 +95,16 @@ for i in range(1, 24):
 for i in range(1, 11):
     UNITS[f"xm_ff{i}"] = (N, 0.5, 20, "IFF", "IFF", "VSS")
 
+# units whose gate bar is joined to their left neighbour's, with no stub of their own
+GATE_JOINED = {"xm_ka_comp"}
+# units drawn mirrored, drain at the left end, gate stub at the right
+MIRRORED = {"xm_ka_ref"}
+
 # nets drawn at the least width, for the least capacitance on the input
-NARROW = {"IN"}
+NARROW = {"IN", "km_d"}
 
 # units whose drain leaves into the channel below, beside their row's off-rail sources
-DRAIN_DOWN = ({"xm_kd2", "xm_km2", "xm_km1", "xm_out_off", "xm_pc"}
+DRAIN_DOWN = ({"xm_kd2", "xm_km2", "xm_km1", "xm_out_off", "xm_pc", "xm_ka_diode"}
               | {f"xm_fs{i}" for i in range(1, 7)}
               | {f"xm_{side}{i}" for side in ("kv", "ko", "rv", "ro") for i in (1, 2)})
 
@@ -109,10 +121,11 @@ class Router:
         self.stubs = []
         self.extra = {}
 
-    def channel(self, name, y_bottom, coming=(), apart=()):
+    def channel(self, name, y_bottom, coming=(), apart=(), lowest=()):
         """Open a channel from y_bottom up with a track for each net pinned to it so far and for
         each net in `coming` (pins of the row above); returns that row's y. The first net of
-        `apart` takes the lowest track and the second the highest, to keep the two from coupling."""
+        `apart` takes the lowest track and the second the highest, to keep the two from coupling;
+        the nets of `lowest` take the lowest tracks, in that order."""
         nets = self.nets.setdefault(name, [])
         for net in sorted(coming):
             if net not in nets:
@@ -120,6 +133,8 @@ class Router:
         if apart:
             low, high = apart
             nets.sort(key=lambda net: (net == high) - (net == low))
+        if lowest:
+            nets.sort(key=lambda net: lowest.index(net) - len(lowest) if net in lowest else 0)
         count = len(nets)
         self.channels[name] = (y_bottom, count)
         return units.snap(y_bottom + 0.4 + (count - 1) * PITCH + ROW_MARGIN + 0.4)
@@ -144,7 +159,7 @@ class Router:
             raise RuntimeError(f"channel {channel} has {count} tracks, needs more for {self.nets[channel]}")
         return units.snap(y_bottom + 0.4 + index * PITCH)
 
-    def draw(self, spine_x0, spine_x1, keep_out=()):
+    def draw(self, spine_x0, spine_x1, keep_out=(), fixed=None):
         cell = self.cell
         extents, landed = land_stubs(self)
 
@@ -152,10 +167,10 @@ class Router:
         by_net = {}
         for (channel, net), xs in extents.items():
             by_net.setdefault(net, []).append((channel, xs))
-        taken = list(keep_out)
-        spines = {}
+        spines = dict(fixed or {})
+        taken = list(keep_out) + list(spines.values())
         for net in sorted(by_net, key=lambda name: (-len(by_net[name]), name)):
-            if len(by_net[net]) < 2:
+            if len(by_net[net]) < 2 or net in spines:
                 continue
             xs = [x for _, channel_xs in by_net[net] for x in channel_xs]
             want = units.snap(min(max(sum(xs) / len(xs), spine_x0), spine_x1))
@@ -212,11 +227,11 @@ def wire_row(cell, router, row, strip, rail, below, above, gate_pins=True, drain
         elif gate == drain:
             diode(cell, unit)
             if drain_pins:
-                router.pin(drain, unit.drain, above, drain_x(unit))
+                router.pin(drain, unit.drain, below if name in DRAIN_DOWN else above, drain_x(unit))
         elif drain_pins:
             router.pin(drain, unit.drain, below if name in DRAIN_DOWN else above, drain_x(unit))
-        if gate_pins and gate != drain:
-            router.pin(gate, unit.gate, above, gate_x(cell, unit))
+        if gate_pins and gate != drain and name not in GATE_JOINED:
+            router.pin(gate, unit.gate, above, right_x(unit) if name in MIRRORED else gate_x(cell, unit))
 
 
 def pins_below(entries, rail):
@@ -280,6 +295,31 @@ def standing(cell, device, w, l, x, y):
                         turn(unit.diffusion), bbox, turn(unit.well))
 
 
+def mirrored(cell, device, w, l, x, y):
+    """Draw a unit mirrored left to right, its drain at the left end, its diffusion from (x, y)."""
+    scratch = gdstk.Cell("scratch")
+    unit = units.mos(scratch, device, w, l, 1, x=0.0, y=0.0, drain_bus="local")
+    x_axis = unit.diffusion.x1 / 2
+    dx, dy = units.snap(x), units.snap(y)
+    for polygon in scratch.polygons:
+        flipped = polygon.copy()
+        flipped.mirror((x_axis, 0.0), (x_axis, 1.0))
+        flipped.translate(dx, dy)
+        points = [(units.snap(px), units.snap(py)) for px, py in flipped.points]
+        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+
+    def flip(shape):
+        if shape is None:
+            return None
+        return units.Shape(shape.layer, units.snap(dx + 2 * x_axis - shape.x1), units.snap(dy + shape.y0),
+                           units.snap(dx + 2 * x_axis - shape.x0), units.snap(dy + shape.y1))
+
+    x0, y0, x1, y1 = unit.bbox
+    bbox = (units.snap(dx + 2 * x_axis - x1), units.snap(dy + y0), units.snap(dx + 2 * x_axis - x0), units.snap(dy + y1))
+    return units.Device(unit.device, flip(unit.gate), flip(unit.source), flip(unit.drain), flip(unit.diffusion),
+                        bbox, flip(unit.well))
+
+
 def draw():
     cell = gdstk.Cell("lintrel_csa")
     router = Router(cell)
@@ -301,16 +341,32 @@ def draw():
     vss.append(strip)
 
     # Krummenacher mirror BAAB, its IN drain down beside the input device's gate
-    mirror_row = [(0.0, [("dn3", NLVT, 0.7, 1.4), "xm_km1", "xm_kd1", "xm_kd2", "xm_km2", ("dn4", NLVT, 0.7, 1.4)], GAP)]
+    mirror_row = [(0.0, [("dn3", NLVT, 0.42, 1), "xm_km1", "xm_kd1", "xm_kd2", "xm_km2", ("dn4", NLVT, 0.42, 1),
+                         "xm_ka_feed", "xm_ka_copy", "xm_ka_off"], GAP)]
     y = router.channel("c2", y_channel, pins_below(entries_of(mirror_row), "VSS"), apart=("IN", None))
     _, strip, y_channel = row(cell, router, y, mirror_row, "c2", "c3")
     vss.append(strip)
 
+    # keep-alive pfets beside the mirror in a well of their own, so that its lines stay short
+    # (the reference is drawn mirrored, its drain beside the sense pair)
+    keep = place(cell, 19.9, y, ["xm_ka_diode", "xm_ka_comp"])
+    units.cover(cell, list(keep.values()))
+    keep["xm_ka_ref"] = mirrored(cell, *UNITS["xm_ka_ref"][:3], 23.9, y)
+    units.cover(cell, [keep["xm_ka_ref"]])
+    keep_strip = strip_under(cell, "n", list(keep.values()), y)
+    well_over(cell, list(keep.values()), keep_strip)
+    wire_row(cell, router, keep, keep_strip, "VDD", "c2", "c3")
+    bridge(cell, keep["xm_ka_diode"], keep["xm_ka_comp"], "gate")
+    y_keep = units.snap(max(unit.bbox[3] for unit in keep.values()) + 0.5)
+    y_channel = max(y_channel, y_keep)
+
     # Krummenacher pair ABBA beside its degeneration, in its own well on tail_k; Cf1 at the
     # block's left edge beside the pair's IN drain, so IN stays short
     pair_row = [(0.0, ["xm_kv2", "xm_ko2", "xm_ko1", "xm_kv1", "xm_rv1", "xm_rv2", "xm_ro1", "xm_ro2"], GAP)]
+    # km_d's neighbours are static lines: ka_sense swings 0.8 V as the keep-alive lets go, and
+    # beside km_d it pulled the mirror down just as it had to rise
     y = router.channel("c3", y_channel, pins_below(entries_of(pair_row), "tail_k") | {"tail_k", "IN"},
-                       apart=(None, "IN"))
+                       apart=(None, "IN"), lowest=("km_d", "enb", "pf"))
     pair, tail_strip, y_channel = row(cell, router, y, pair_row, "c3", "c4", rail="tail_k")
     # tail_k leaves from a stub of its tap strip, clear of the last unit's drain
     x_tail = units.snap(tail_strip.x1 + 0.8)
@@ -351,6 +407,9 @@ def draw():
     y = router.channel("c5", y_channel, pins_below(entries_of(pfet_row), "VDD"), apart=("OUT1", "bn"))
     _, strip, y_channel = row(cell, router, y, pfet_row, "c5", "c6")
     vdd.append(strip)
+    # the keep-alive well's tap up on m1 to this row's, clear of the pair's tail_k stub
+    x_keep = units.snap(keep_strip.x1 + 1.2)
+    units.wire(cell, "m1", [(keep_strip.x1 - 0.2, keep_strip.cy), (x_keep, keep_strip.cy), (x_keep, strip.cy)], 0.3)
 
     # folded source: 23 units and the start-up replica around their diode, dummies at the ends
     left = ["xm_su_src"] + [f"xm_fsrc{i}" for i in range(1, 12)]
@@ -430,7 +489,8 @@ def draw():
         router.reach(channel, net, x_left)
     ports += (("c3", "IN"), ("c4", "OUT1"))
     x_right = max(width, standing_units["dn6"].bbox[2])
-    router.draw(1.0, x_right - 1.0)
+    # IN's spine left of its pins, clear of the bias lines' spines
+    router.draw(1.0, x_right - 1.0, fixed={"IN": 1.135})
 
     # VSS: m1 up the left edge joins every p tap; VDD: m1 up the right edge joins the n taps
     x_vss = -3.0

@@ -309,7 +309,7 @@ def fit_discharge(t, v, t_inject, rest, fall, lag):
     """The Krummenacher's plateau (as OUT1's slope, V/s) and sharpness, and OUT1's top
     and knee, from OUT1 after a large charge.
 
-    The discharge is fitted from 70 % to 10 % of OUT1's excursion, with `fall` and `lag`
+    The discharge is fitted from 70 % to 3 % of OUT1's excursion, with `fall` and `lag`
     from the small charge; OUT1's top is then fitted over the charge that the
     discharge extrapolates back to.
     """
@@ -320,7 +320,7 @@ def fit_discharge(t, v, t_inject, rest, fall, lag):
         raise FitError(f"OUT1 rose {span:.3g} V for the large charge: no discharge to fit")
     peak = int(np.argmax(np.where(t >= t_inject, v, -np.inf)))
     start = peak + int(np.argmax(v[peak:] < rest + 0.7 * span))
-    stop = start + int(np.argmax(v[start:] < rest + 0.1 * span))
+    stop = start + int(np.argmax(v[start:] < rest + 0.03 * span))
     if stop <= start + 20 or v[start] >= rest + 0.7 * span:
         raise FitError("OUT1's discharge has too few points or never returns to rest")
     tau, x = t[start:stop] - t[start], v[start:stop] - rest

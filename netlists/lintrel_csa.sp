@@ -170,11 +170,11 @@ xm_kt_off tail_k enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 xm_rv2 rv_m VKRUM tail_k tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_rv1 ks_v VKRUM rv_m tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * degeneration, OUT1 side
-* Shorter than the VKRUM side (l=3.3 against 6): below VKRUM this side saturates at a
-* higher current, so about 28 nA still leaves IN where a mismatch could otherwise cancel
-* the pull and hold OUT1 at VSS. The balance moves OUT1 about 95 mV above VKRUM.
-xm_ro2 ro_m VKRUM tail_k tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm_ro1 ks_o VKRUM ro_m tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Shorter than the VKRUM side (l=3 against 6): below VKRUM this side saturates at a
+* higher current, so about 30 nA still leaves IN where a mismatch could otherwise cancel
+* the pull and hold OUT1 at VSS. The balance moves OUT1 about 100 mV above VKRUM.
+xm_ro2 ro_m VKRUM tail_k tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ro1 ks_o VKRUM ro_m tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pair, two l=2 units in series a side, ABBA
 * 30 nA a side, gm/ID 12.6 as a composite L=4 [gmid pfet_01v8_lvt L=4 gm/ID=12..14], VSG 0.55 V
 * VKRUM side, drain on IN
@@ -183,13 +183,31 @@ xm_kv2 IN VKRUM kv_m tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=
 * OUT1 side, drain on the mirror
 xm_ko1 ko_m OUT1 ks_o tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm_ko2 km_d OUT1 ko_m tail_k sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror 1:1, two w=0.7 l=1.4 units in series a side, BAAB
-* lvt, so the diode (0.45 V) leaves xm_ko* their VSD; gm/ID 21 [gmid nfet_01v8_lvt L=2 gm/ID=20..22]
-* The recovery after a large hit follows the mirror's pole, so its gate area is kept small:
-* w=1 l=2 units with the drawn wiring on km_d left the baseline 2.7 mV off at ss_hot.
-xm_kd1 km_d km_d kd_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1.4 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xm_kd2 kd_m km_d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1.4 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xm_km1 IN km_d km_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1.4 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xm_km2 km_m km_d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1.4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* mirror 1:1, two w=0.42 l=1 units in series a side, BAAB
+* lvt, so the diode (0.43 V) leaves xm_ko* their VSD; gm/ID 24 (sim) [gmid nfet_01v8_lvt L=2 gm/ID=22..24]
+* The mirror's pole sets how OUT1 lands after a hit, so its gate area is as small as
+* krum_below_mc allows: w=0.7 l=1.4 units fired HIT a second time after 30 fC with leakage.
+xm_kd1 km_d km_d kd_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_kd2 kd_m km_d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_km1 IN km_d km_m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_km2 km_m km_d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror keep-alive
+* On a large hit the OUT1 side turns off and km_d sags, and the mirror then lagged when
+* OUT1 came back, so OUT1 undershot and fired HIT again. When the mirror carries less than
+* about 9 nA (its rest is 20 to 30 nA), ka_sense rises and ka_feed holds km_d there;
+* ka_comp puts the same current into the tail, which the VKRUM side passes to IN, so the
+* plateau keeps its Iff - Ileak. At rest every device here is off but the sense pair.
+* copy of the mirror
+xm_ka_copy ka_sense km_d VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference from pf, 26 nA
+xm_ka_ref ka_sense pf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ka_sense off
+xm_ka_off ka_sense enb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* feed into km_d, its current taken through ka_diode
+xm_ka_feed ka_g ka_sense km_d VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm_ka_diode ka_g ka_g VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the same current into the tail, minimum size so that ka_g holds little charge
+xm_ka_comp tail_k ka_g VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends lintrel_csa
