@@ -266,6 +266,24 @@ def row(cell, router, y, groups, below, above, rail=None, gate_pins=True, drain_
     return placed, strip, units.snap(top + 0.5)
 
 
+def moved_unit(cell, device, w, l, move, box):
+    """Draw a unit in a scratch cell and add its polygons to `cell` after `move` (which
+    moves a polygon in place); returns a Device whose Shapes `box` maps (x0, y0, x1, y1)."""
+    scratch = gdstk.Cell("scratch")
+    unit = units.mos(scratch, device, w, l, 1, x=0.0, y=0.0, drain_bus="local")
+    for polygon in scratch.polygons:
+        copy = polygon.copy()
+        move(copy)
+        points = [(units.snap(px), units.snap(py)) for px, py in copy.points]
+        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+
+    def shape(old):
+        return None if old is None else units.Shape(old.layer, *box(old.x0, old.y0, old.x1, old.y1))
+
+    return units.Device(unit.device, shape(unit.gate), shape(unit.source), shape(unit.drain),
+                        shape(unit.diffusion), box(*unit.bbox), shape(unit.well))
+
+
 def standing(cell, device, w, l, x, y):
     """Draw a unit turned a quarter turn, its diffusion running up from (x, y).
 
@@ -273,51 +291,20 @@ def standing(cell, device, w, l, x, y):
     side, and the drain's m2 pad sits at its top end. Returns a Device of the
     turned Shapes.
     """
-    scratch = gdstk.Cell("scratch")
-    unit = units.mos(scratch, device, w, l, 1, x=0.0, y=0.0, drain_bus="local")
     dx, dy = units.snap(x + w), units.snap(y)
-    for polygon in scratch.polygons:
-        turned = polygon.copy()
-        turned.rotate(math.pi / 2)
-        turned.translate(dx, dy)
-        points = [(units.snap(px), units.snap(py)) for px, py in turned.points]
-        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
-
-    def turn(shape):
-        if shape is None:
-            return None
-        return units.Shape(shape.layer, units.snap(dx - shape.y1), units.snap(dy + shape.x0),
-                           units.snap(dx - shape.y0), units.snap(dy + shape.x1))
-
-    x0, y0, x1, y1 = unit.bbox
-    bbox = (units.snap(dx - y1), units.snap(dy + x0), units.snap(dx - y0), units.snap(dy + x1))
-    return units.Device(unit.device, turn(unit.gate), turn(unit.source), turn(unit.drain),
-                        turn(unit.diffusion), bbox, turn(unit.well))
+    return moved_unit(cell, device, w, l, lambda polygon: polygon.rotate(math.pi / 2).translate(dx, dy),
+                      lambda x0, y0, x1, y1: (units.snap(dx - y1), units.snap(dy + x0),
+                                              units.snap(dx - y0), units.snap(dy + x1)))
 
 
 def mirrored(cell, device, w, l, x, y):
     """Draw a unit mirrored left to right, its drain at the left end, its diffusion from (x, y)."""
-    scratch = gdstk.Cell("scratch")
-    unit = units.mos(scratch, device, w, l, 1, x=0.0, y=0.0, drain_bus="local")
-    x_axis = unit.diffusion.x1 / 2
+    axis = units.snap(l + 2 * units.SD) / 2
     dx, dy = units.snap(x), units.snap(y)
-    for polygon in scratch.polygons:
-        flipped = polygon.copy()
-        flipped.mirror((x_axis, 0.0), (x_axis, 1.0))
-        flipped.translate(dx, dy)
-        points = [(units.snap(px), units.snap(py)) for px, py in flipped.points]
-        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
-
-    def flip(shape):
-        if shape is None:
-            return None
-        return units.Shape(shape.layer, units.snap(dx + 2 * x_axis - shape.x1), units.snap(dy + shape.y0),
-                           units.snap(dx + 2 * x_axis - shape.x0), units.snap(dy + shape.y1))
-
-    x0, y0, x1, y1 = unit.bbox
-    bbox = (units.snap(dx + 2 * x_axis - x1), units.snap(dy + y0), units.snap(dx + 2 * x_axis - x0), units.snap(dy + y1))
-    return units.Device(unit.device, flip(unit.gate), flip(unit.source), flip(unit.drain), flip(unit.diffusion),
-                        bbox, flip(unit.well))
+    return moved_unit(cell, device, w, l,
+                      lambda polygon: polygon.mirror((axis, 0.0), (axis, 1.0)).translate(dx, dy),
+                      lambda x0, y0, x1, y1: (units.snap(dx + 2 * axis - x1), units.snap(dy + y0),
+                                              units.snap(dx + 2 * axis - x0), units.snap(dy + y1)))
 
 
 def draw():
