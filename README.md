@@ -271,6 +271,7 @@ builds a Python virtual environment in `.venv` (numpy, scipy, pytest, matplotlib
 | `make model CORNER=tt` | compiles the model, fits it and compares it with the extracted channel at a corner of the locked limits file, prints time over threshold and time walk against charge, and plots them in `build/model/tot_walk_<corner>.png` |
 | `make datasheet` | runs the datasheet's benches at tt into `build/datasheet` and rewrites `doc/datasheet.md` and its plots; its results table comes from the last `signoff run signoff/lintrel.toml` (`make test`), and it fails if any run, file or figure it reads is missing |
 | `make crossings` | each block's shortest bench at the corners that the sign-off corners leave out (`corners/crossings.toml`); not part of CI |
+| `make hits JOBS=7` | HIT's rising edges in the 4 us after 1 to 30 fC with 0 to 20 nA and VREF 0.9 to 1.3 V at the crossings of `corners/hits.toml`, on the extracted channel, into `build/hits`; not part of CI |
 | `make test` | pytest, `make corners Q=2fC LEAK=20n`, `signoff run` on every configuration in `signoff/`, and the pending list; fails if any run ends in FAIL or ERROR |
 | `make gmid` | rebuilds the gm/ID tables `tools/gmid/*.csv` from the kit |
 | `make layout-png` | rewrites the layout pictures in `doc/img` |
@@ -284,7 +285,7 @@ corner with the kit's corner files.
 | Bench | What it prints |
 |---|---|
 | `pulse` | `gain_mv_fc` (OUT2's excursion over Q), `rise_ns` (injection to 90 % of it), `hit` |
-| `recovery` | `settle_mv` (largest distance from the baseline from 2 us after a 30 fC hit), `osc_mv` (peak to peak over the last 2 us of 10 us), both voided unless a 2 fC calibration charge shows 40 mV/fC or more and HIT fires |
+| `recovery` | `settle_mv` (largest distance from the baseline from 2 us after a 30 fC hit), `osc_mv` (peak to peak over the last 2 us of 10 us), both voided unless a 2 fC calibration charge shows 40 mV/fC or more and HIT fires; `hit_edges`, HIT's rising edges after the 30 fC charge |
 | `leak` | `shift_mv`, OUT2's settled shift from 0 to 20 nA, built on a 2 fC hit |
 | `noise` | `enc_e`, integrated output noise at OUT2 over the charge gain; the largest device contributions |
 | `offset` | `thr_e`, the firing charge of one mismatch sample for the nominal threshold |
@@ -292,7 +293,7 @@ corner with the kit's corner files.
 | `stability` | `csa_pm_deg`, `gain_pm_deg` and the crossovers: Middlebrook's two injections at each amplifier's input gates, inside the whole channel (`benches/stability.py`) |
 | `startup` | `power_mv_fc` and `enable_mv_fc` (2 fC, 10 us after power-up from 0 V and after EN rises), each printed only when HIT was low over the 1 us before the charge and fired for it; HIT's edges and OUT2's settling time during start-up |
 | `kickback` | `rise_diff_ns`, `gain_diff_pct`: OUT2 with HIT firing against the threshold out of reach |
-| `coupling` | `hit_edges`, HIT's rising edges after a charge, on the extracted channel with and without a capacitor added from HIT to IN |
+| `coupling` | `hit_edges`, HIT's rising edges in the 4 us after a charge, on the extracted channel with and without a capacitor added from HIT to IN |
 | `model`, `model_fit` | the model against the extracted channel, and the fit alone (`model/bench.py`) |
 | `krum`, `headroom`, `sfdc`, `replica`, `bias`, `ac`, `method`, `enable` | the review's checks (`doc/design_review.rst`); `bias` and `headroom` read inner nodes by name and include `benches/blocks.inc`, so they run on the blocks' own extractions |
 | `scurve` | `cinj_ff` (Cinj from a second injection circuit with its IN held, in the same run), `thr_static_e` (static trip from a ramp of VTH and a short DC sweep around it), `thr_dyn_e` (the smallest charge injected through CAL that fires HIT, by bisection bracketed from the static trip, 20 e resolution) and `thr_gap_e`, all in real charge; `late_ns`, HIT's latest rise after CAL in the search, which must stay well inside the 400 ns that each run records after CAL |
@@ -312,7 +313,7 @@ layout/     the gdstk drawing of the seven blocks and the channel
 model/      lintrel.va, its fit and its command bench, and the plot of make model
 signoff/    lintrel.toml (the channel), one configuration a drawn cell, corners.toml,
             lintrel.limits.toml (the locked rows), pending
-corners/    crossings.toml, the corners that CI does not run
+corners/    crossings.toml and hits.toml, the corners that CI does not run
 tools/      gmid.py and its generated tables tools/gmid/*.csv; sim.py (make sim, pex,
             corners, mc); datasheet.py (make datasheet)
 tests/      pytest of the project's Python; cases/ (records written for the tests);

@@ -45,3 +45,31 @@ rise and hit). It stands in `signoff/pending` as `crossing_krum_headroom`.
 The gain stage's block bench first took VFB2 from a fixed source 0.33 V below VREF, and
 at ff_hot_low that gave a step gain of 1.99, because Mfb2 then conducts far more than
 the replica lets it. The bench now takes VFB2 from the replica, as the channel does.
+
+## One hit a charge
+
+HIT must rise once for one charge. `make hits` counts HIT's rising edges in the 4 us after
+a charge (bench `coupling`, nothing added from HIT to IN) on the channel's flat extraction,
+over 1, 4, 10, 20 and 30 fC, 0, 10 and 20 nA of leakage and VREF at 0.9, 1.1 and 1.3 V,
+with VTH 39.8 mV under VREF and the trim at code 16. The corners are those of
+`corners/hits.toml`:
+
+| Corner | Process | Supply | Temperature | R and C | Runs with one hit |
+|---|---|---|---|---|---|
+| ff_hot_high | ff | 1.98 V | 70 C | low | 45 of 45 |
+| ff_hot_low | ff | 1.62 V | 70 C | low | 42 of 45 |
+| ff_cold_low | ff | 1.62 V | -20 C | low | 45 of 45 |
+| tt_cold_low | tt | 1.62 V | -20 C | typical | 45 of 45 |
+| tt_hot_high | tt | 1.98 V | 70 C | typical | 45 of 45 |
+| ss_lowrc | ss | 1.62 V | 70 C | low | 43 of 45 |
+| ff_highrc | ff | 1.98 V | -20 C | high | 45 of 45 |
+
+Five runs fire HIT a second time, all with VREF at 1.3 V and 20 nA of leakage: 10, 20 and
+30 fC at ff_hot_low, and 10 and 30 fC at ss_lowrc. At these corners, with VREF at 1.3 V,
+the discriminator's own offset moves its trip to within about 10 mV of OUT2's baseline:
+after 30 fC HIT rises again with OUT2 9.0 mV (ff_hot_low) and 10.5 mV (ss_lowrc) under it,
+so the small undershoot of OUT1 after a large hit with leakage still crosses the trip. The two ss_lowrc runs
+fired twice before the preamplifier's keep-alive as well (the same runs on commit f445d5f).
+They stand in `signoff/pending` as `crossing_second_hit`. The four sign-off corners are
+judged in CI by row coupling_extracted (1, 10 and 30 fC with 0 and 20 nA), and 30 mismatch
+samples at tt by row one_hit_mc.

@@ -119,6 +119,13 @@ leakage. HIT stays high for {{recovery_tot_ns}} ns. From 2 us after HIT rises to
 of the record, OUT2 stays within {{recovery_settle_mv}} mV of its baseline, and over the
 last 2 us it moves {{recovery_osc_mv}} mV peak to peak.
 
+One charge gives one hit: after 1, 10 and 30 fC with 0 and 20 nA of leakage at every
+sign-off corner, and after 30 fC with 20 nA in 30 mismatch samples at tt (rows
+coupling_extracted and one_hit_mc). With VREF at 1.3 V and 20 nA of leakage, a large
+charge can fire HIT a second time about 1.4 us after it at two crossings outside the
+sign-off corners: 10, 20 and 30 fC at ff, 1.62 V and 70 C, and 10 and 30 fC at ss, 1.62 V
+and 70 C with low R and C (`make hits`, extracted channel, 310 of 315 runs with one hit).
+
 Run: `{{recovery_command}}`, corner tt, {{recovery_netlist}}.
 
 ### Noise
@@ -153,7 +160,7 @@ Run: `{{trim_command}}`, every corner, {{trim_netlist}}.
 
 | Block | Ports | What it does |
 |---|---|---|
-| `lintrel_csa` | {{ports_lintrel_csa}} | Folded cascode with an NMOS input and Cf1 = 22 fF. The Krummenacher pair (PMOS lvt, source-degenerated) acts as a resistor for small signals, discharges Cf1 at the constant current set by IFF for large ones, and supplies the sensor's leakage. It makes its own cascode biases from IBCSA. |
+| `lintrel_csa` | {{ports_lintrel_csa}} | Folded cascode with an NMOS input and Cf1 = 22 fF. The Krummenacher pair (PMOS lvt, source-degenerated) acts as a resistor for small signals, discharges Cf1 at the constant current set by IFF for large ones, and supplies the sensor's leakage. While a large charge holds the pair's OUT1 side off, a keep-alive holds the pair's current mirror at about 9 nA and puts the same current into the pair's tail, so that the mirror follows OUT1 back to its baseline. It makes its own cascode biases from IBCSA. |
 | `lintrel_sf` | {{ports_lintrel_sf}} | PMOS lvt source follower in its own n-well, biased at ten times IBSF, which drives the coupling capacitor. |
 | `lintrel_gain` | {{ports_lintrel_gain}} | Cc = 60 fF into an OTA with + at VREF, Cf2 = 20 fF and the PMOS lvt feedback transistor Mfb2 from OUT2 back to its input. The gain Cc/Cf2 = 3 comes from identical MIM units, and OUT2 rests at VREF. |
 | `lintrel_replica` | {{ports_lintrel_replica}} | A replica of Mfb2 with its source and well on VREF carries a known fraction of IREP, so VFB2 follows VREF and sets Mfb2's resistance with no fixed step below VREF. |

@@ -472,6 +472,63 @@ blocks' own extractions against the channel's flat extraction.
     again with the machine free, finished at every corner and gave the datasheet's trim
     curve. Run make datasheet on a machine that CI does not share.
 
+## Return after a large hit with leakage
+
+Figures come from `signoff sim signoff/lintrel.toml coupling` on the channel's flat
+extraction, or from scratch copies of its decks that save OUT1, km_d and OUT2 (named
+"scratch" below); the crossings are `corners/hits.toml`.
+
+79. **30 fC with 20 nA of leakage fired HIT twice at tt and ff_cold** (coupling, extracted:
+    HIT rose again 1.2 us after the charge at tt; also at the fast hot crossings, and at
+    ff 1.62 V 70 C with VREF 1.3 V from 4 fC). Cause: on the Krummenacher plateau the
+    OUT1 side of the pair carries nothing, and km_d sagged from 0.422 to 0.303 V at tt
+    (scratch). When OUT1 came back the mirror's cancelling current lagged, OUT1
+    undershot its baseline by 42 mV, and the gain stage turned the undershoot's return
+    into a 47 mV excursion of OUT2 in the signal's direction. With 20 nA of leakage the
+    mirror rests at 20 nA instead of 30, so its pole is slower. The drawn km_d, with 6.7 fF of wiring, about doubled it: with
+    that wiring removed the same scratch run undershot 19 mV. The benches missed it
+    because the function rows record only whether HIT fired, coupling_extracted counted
+    edges with no leakage, and the recovery bench judges OUT2 from 2 us after the hit.
+    Fix: a keep-alive that holds the mirror at a floor while the OUT1 side is off
+    (notes 80 to 82), and coupling_extracted now counts edges after 1, 10 and 30 fC with
+    0 and 20 nA over 4 us.
+80. **The first keep-alive held the mirror close to its rest, and so sat at its own
+    threshold at rest with 20 nA** (schematic, operating point at tt: ka_sense at 0.62 V,
+    where the copy and the reference carry the same 44 nA). A 60 nA reference engaged at
+    rest, moved OUT1's rest by 21 mV and fired HIT twice at tt (scratch). A bare feed with
+    no copy into the tail slowed the plateau by the floor's current, and a copy into IN in
+    place of the tail left OUT2 15.2 mV under its baseline at ff_cold against 12.7 mV
+    (scratch). Fix: a 26 nA reference against a w=0.42 l=0.5 copy, so the feed
+    reaches 1 nA only when the mirror falls to 7.8 to 9.5 nA, 2.2 to 2.6 times under its
+    rest at 20 nA, at the four corners and four crossings. The feed's current is taken
+    through a pfet diode whose copy goes into the tail, which the VKRUM side passes to IN
+    while the pair is switched.
+81. **Drawn, the keep-alive pulled km_d down just as the mirror had to rise** (scratch,
+    ff_cold, 30 fC with 20 nA: OUT2 33 mV under its baseline 1 us after the hit). Cause:
+    ka_sense, which falls 0.8 V as the keep-alive lets go, ran on the track next to km_d
+    (0.70 fF); removing that one capacitance in the scratch deck gave 15 mV. A reference
+    and pfet diode two rows up also gave ka_sense and ka_g 10 and 12 fF of wiring, and
+    the diode's node then took 0.4 us to turn on, which slowed the plateau's start. Fix:
+    km_d's neighbours in its channel are enb and pf, the keep-alive's pfets stand beside
+    the mirror in a well of their own with the reference drawn mirrored so that its
+    drain faces the sense pair, and the comparator node and the diode's node carry
+    5.6 and 4.0 fF of wiring.
+82. **At ff 1.62 and 1.98 V, 70 C, 4 to 30 fC with 20 nA still fired twice** (hits, with the
+    keep-alive and w=0.7 l=1.4 mirror units). Cause: the mirror's pole against the
+    preamplifier's own time constant, which is short at fast corners: 4 fC, which never
+    reaches the keep-alive's floor, undershot by about 18 mV at OUT1 (scratch, ff_hot_low). Smaller
+    mirror units gave one hit there in the scratch runs, but w=0.42 l=0.7 units let the
+    net current below VKRUM come to -1.8 nA in 100 samples (krum, schematic, row
+    krum_below_mc against -5 nA), and w=0.42 l=1 units -5.3 nA. Fix: w=0.42 l=1 units
+    with the OUT1-side degeneration at l=3 (was 3.3), which gives -7.4 nA in those
+    samples, Gf 127.8 nS at tt, and ENC 243.7 e at ss_hot (noise, extracted).
+83. **The model's time over threshold at 10 fC then ran 12 % long at tt** (model bench, row
+    model_tot 12.4 % at tt against 10 %). Cause: the smaller mirror and the shorter
+    degeneration sharpen the Krummenacher's corner, and the discharge fitted from 70 to
+    10 % of OUT1's excursion set the model's sharpness to 2.6, too soft below 10 %. Fix:
+    the discharge is fitted down to 3 % of the excursion: model_tot 6.9 % at tt and 7.9 %
+    at ss_hot.
+
 ## Runs recorded here
 
 - Review R10, the solver's share of the oscillation figure: bench `method` (the recovery
