@@ -24,6 +24,7 @@ TRIODE = {
     ("xcsa", "xm_ko1"): "source-side unit of the Krummenacher pair's two-unit series stack",
     ("xcsa", "xm_kd2"): "lower unit of the Krummenacher mirror's two-unit series stack (one L=4 device)",
     ("xcsa", "xm_km2"): "lower unit of the Krummenacher mirror's two-unit series stack (one L=4 device)",
+    ("xcsa", "xm_ka_copy"): "keep-alive's current comparator, at VSS while the mirror carries more than xm_ka_ref",
     ("xrep", "xms"): "the replica's sink is a 10-unit series stack: only its top unit xms1 saturates",
     ("xdisc", "xmb_sink"): "discriminator: second-stage sink, holds o2 at VSS while OUT2 > VTH",
     ("xdisc", "xml_b"): "discriminator: first-stage load on the output side, at the rail while OUT2 > VTH",

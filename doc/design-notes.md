@@ -528,6 +528,14 @@ extraction, or from scratch copies of its decks that save OUT1, km_d and OUT2 (n
     10 % of OUT1's excursion set the model's sharpness to 2.6, too soft below 10 %. Fix:
     the discharge is fitted down to 3 % of the excursion: model_tot 6.9 % at tt and 7.9 %
     at ss_hot.
+84. **Row r2_headroom read -38.9 mV at ss_hot with the keep-alive** (headroom, in the
+    clean-clone .ci/run of commit f9e8a0f, every corner below 0). Cause: the keep-alive's
+    copy xm_ka_copy is a current comparator; while the mirror carries more than
+    xm_ka_ref's 26 nA it holds ka_sense 16 mV above VSS, in triode by design, and the
+    bench's post script counted it as a saturated device. Fix: it is named among the
+    devices that sit in triode by design. On that run's operating points the least margin
+    is then 77.5 mV (discriminator, ss_cold), and 112.8 mV in the preamplifier (xm_kv2,
+    ff_cold).
 
 ## Runs recorded here
 
