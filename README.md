@@ -31,7 +31,7 @@ charge, time over threshold and time walk, recovery, noise, layouts).
 
 The table is signoff's own (`build/signoff/lintrel/spec/table.md`) from
 `signoff run signoff/lintrel.toml` (signoff 1.6c), as `make test` runs it, in a clean-clone
-`.ci/run` of commit eedd72a on 2026-12-24, at every corner of the locked limits file (tt
+`.ci/run` of commit 2f25478 on 2026-12-24, at every corner of the locked limits file (tt
 1.80 V 27 C, ss_cold 1.62 V -20 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V -20 C) with signoff's
 fixed mismatch seeds. The specification's rows come first, then the project's. A
 "(stretch)" row prints a figure and gates nothing. "Worst" is the value farthest from the
@@ -39,105 +39,114 @@ limit, and "Where" gives its corner and conditions.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.028 | ns | ss_hot leak=0 q=4e-15 | 35.193 | 41.028 | met |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 91.115 | mV/fC | ss_hot leak=0 q=2e-15 | 91.115 | 119.25 | met |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 212.55 | e | tt, sigma of 100 samples | 212.55 | 212.55 | met |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.265 | mV | ss_hot leak=2e-08 q=3e-14 | 0.033 | 0.265 | met |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0 | 0.001 | met |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 4 | 0 | 0.001 | met |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 40.614 | ns | ss_hot leak=0 q=4e-15 | 34.839 | 40.614 | met |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 89.669 | mV/fC | ss_hot leak=0 q=2e-15 | 89.669 | 116.57 | met |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 208.72 | e | tt, sigma of 100 samples | 208.72 | 208.72 | met |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.821 | mV | ss_hot leak=2e-08 q=3e-14 | 0.169 | 0.821 | met |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_cold leak=2e-08 q=3e-14 | 0 | 0.001 | met |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.002 | mV | tt leak=2e-08 q=3e-14 sample 14 | 0 | 0.002 | met |
 | Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | 0 | met |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 245.01 | e rms | ss_hot leak=0 | 191.95 | 245.01 | met |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 218.41 | e rms | tt leak=0 | 218.41 | 218.41 | missed (stretch) |
-| Channel power at typical | at most 55 | 53.263 | uW | tt | 53.263 | 53.263 | met |
-| Model peak at 4 fC against the extracted transistors | at most 10 | 4.2701 | % | tt | 1.4169 | 4.2701 | met |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 243.72 | e rms | ss_hot leak=0 | 191.28 | 243.72 | met |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 217.75 | e rms | tt leak=0 | 217.75 | 217.75 | missed (stretch) |
+| Channel power at typical | at most 55 | 53.307 | uW | tt | 53.307 | 53.307 | met |
+| Model peak at 4 fC against the extracted transistors | at most 10 | 3.2756 | % | ss_hot | 0.88915 | 3.2756 | met |
 | 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
 | 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | 1 | met |
 | No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | 0 | met |
-| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 58.751 | deg | ss_hot leak=2e-08 | 58.751 | 63.216 | met |
-| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.881 | deg | ff_cold | 57.881 | 60.561 | met |
-| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 91.356 | mV/fC | ss_hot leak=0 | 91.356 | 122.84 | met |
-| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 91.355 | mV/fC | ss_hot leak=0 | 91.355 | 122.85 | met |
-| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 102.42 | mV/fC | tt leak=2e-08 sample 19 | 102.42 | 115.84 | met |
-| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 1988.7 | e | tt | 1988.7 | 1988.7 | met |
-| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.905 | ns | ss_hot leak=0 q=8e-15 | 30.608 | 55.905 | met |
-| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.212 | ns | tt leak=0 q=4e-15 | 0.03 | 0.212 | met |
-| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.0895 | % | ff_cold leak=0 q=1e-15 | 0.079111 | 1.0895 | met |
-| Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.647 | nA | tt sample 74 | -46.476 | -14.647 | met |
-| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.146 | us | ss_cold leak=0 | 4.9567 | 7.146 | met (stretch) |
-| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 6.6646 | us | ss_cold leak=2e-08 | 4.9527 | 6.6646 | met (stretch) |
-| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | 3 | met (stretch) |
-| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 | 3 | met (stretch) |
-| Loop crossover frequencies (printed): preamplifier | at least 1 | 33.858 | MHz | ss_hot leak=0 | 33.858 | 38.869 | met (stretch) |
-| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2559 | MHz | ss_hot | 9.2559 | 11.117 | met (stretch) |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.15 | mV | tt leak=2e-08 q=3e-14 | 0.15 | 0.15 | met |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 93.057 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 93.057 | 122.75 | met |
-| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1150 | e | ss_cold | 670 | 1150 | missed |
-| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 264.6 | e | tt, sigma of 30 samples | 264.6 | 264.6 | missed |
-| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 30.775 | e | tt, sigma of 30 samples | 30.775 | 30.775 | met |
+| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 59.538 | deg | ss_hot leak=2e-08 | 59.538 | 64.075 | met |
+| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.88 | deg | ff_cold | 57.88 | 60.561 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 89.924 | mV/fC | ss_hot leak=0 | 89.924 | 120.87 | met |
+| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 89.925 | mV/fC | ss_hot leak=0 | 89.925 | 120.85 | met |
+| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 99.844 | mV/fC | tt leak=2e-08 sample 28 | 99.844 | 110.44 | met |
+| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 2029.5 | e | tt | 2029.5 | 2029.5 | met |
+| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.285 | ns | ss_hot leak=0 q=8e-15 | 30.131 | 55.285 | met |
+| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.201 | ns | tt leak=0 q=4e-15 | 0.007 | 0.201 | met |
+| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.1765 | % | ff_cold leak=0 q=1e-15 | 0.03132 | 1.1765 | met |
+| Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.231 | nA | tt sample 85 | -55.882 | -14.231 | met |
+| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 5.267 | us | ff_cold leak=0 | 4.0062 | 5.267 | met (stretch) |
+| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 5.8479 | us | ss_cold leak=2e-08 | 3.9588 | 5.8479 | met (stretch) |
+| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 2 |  | tt leak=0 | 2 | 2 | met (stretch) |
+| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | ff_cold leak=0 | 2 | 3 | met (stretch) |
+| Loop crossover frequencies (printed): preamplifier | at least 1 | 32.843 | MHz | ss_hot leak=0 | 32.843 | 37.723 | met (stretch) |
+| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2556 | MHz | ss_hot | 9.2556 | 11.116 | met (stretch) |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.405 | mV | tt leak=2e-08 q=3e-14 | 0.405 | 0.405 | met |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 91.805 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 91.805 | 120.75 | met |
+| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1210 | e | ss_cold | 730 | 1210 | missed |
+| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 244.96 | e | tt, sigma of 30 samples | 244.96 | 244.96 | met |
+| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 28.479 | e | tt, sigma of 30 samples | 28.479 | 28.479 | met |
 | Trim search ends inside the code range (1 = code 1 to 30), every one of 30 samples at tt | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met |
-| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.12474 | % | ff_cold | 0.092188 | 0.12474 | met |
+| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.1308 | % | ff_cold | 0.087294 | 0.1308 | met |
 | HIT edges over a whole CAL cycle at 5 fC, fall and slow return, every corner | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met |
 | HIT edges when INJEN rises and falls with CAL at rest, every corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.431 | e | ss_cold | 24.468 | 29.431 | met |
+| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.902 | e | ss_cold | 24.568 | 29.902 | met |
 | Cinj measured in the run at tt (3.5 to 5 fF; 3 % of 150 fF is 4.5 fF) | at least 3.5, at most 5 | 4.0742 | fF | tt | 4.0742 | 4.0742 | met (stretch) |
 | HIT edges after 30 fC with MASK high, every corner | at most 0 | 0 |  | tt | 0 | 0 | met |
-| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.366 | mV | ff_cold | 0.248 | 0.366 | met |
+| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.365 | mV | ff_cold | 0.253 | 0.365 | met |
 | Least step of the static threshold between adjacent trim codes, every corner | at least 0.01 | 0.90497 | mV | ss_cold | 0.90497 | 1.2799 | met |
 | Least step of the static threshold between adjacent trim codes, every one of 30 samples at tt | at least 0.01 | 0.6184 | mV | tt sample 9 | 0.6184 | 1.2072 | met |
 | Trim reach below code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 19.858 | mV | tt | 19.858 | 19.858 | met |
 | Trim reach below code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 17.766 | mV | ss_cold | 17.766 | 17.766 | met |
 | Trim reach above code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 18.611 | mV | tt | 18.611 | 18.611 | met |
 | Trim reach above code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 16.589 | mV | ss_cold | 16.589 | 16.589 | met |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.9729 | nA | ss_hot | 0.28423 | 0.9729 | met (stretch) |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.98075 | nA | ss_hot | 0.28958 | 0.98075 | met (stretch) |
 | EN low: HIT held low | at most 10 | 6.2135e-06 | mV | ss_hot | 3.2263e-06 | 6.2135e-06 | met (stretch) |
-| R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 137.55 | nS | ss_cold | 117.62 | 137.55 | missed (stretch) |
-| R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 60.452 | nA | ss_cold | 60.452 | 62.353 | met (stretch) |
+| R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 143.23 | nS | ss_cold | 121.84 | 143.23 | missed (stretch) |
+| R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 59.228 | nA | ss_cold | 59.228 | 61.874 | met (stretch) |
 | R1: current into IN rises with OUT1 (1 = negative feedback) | at least 1 | 1 |  | tt | 1 | 1 | met (stretch) |
 | R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 77.47 | mV | ss_cold leak=0 | 77.47 | 123.2 | met (stretch) |
-| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 535.06 | mV | ss_cold leak=2e-08 | 535.06 | 1148.7 | met (stretch) |
+| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 532.46 | mV | ss_cold leak=2e-08 | 532.46 | 1142.2 | met (stretch) |
 | R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.95527 |  | ff_cold | 0.95527 | 0.95805 | met (stretch) |
 | R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 276.11 | mV | ss_cold | 276.11 | 800.87 | met (stretch) |
 | R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.2136 | MOhm | tt vdd=1.98 | 5.2136 | 5.255 | met (stretch) |
-| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.4058 | % | tt vdd=1.98 | 1.812 | 2.4058 | met (stretch) |
-| R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.1198 | % | tt vdd=1.98 | 1.5352 | 2.1198 | met (stretch) |
+| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.406 | % | tt vdd=1.98 | 1.8121 | 2.406 | met (stretch) |
+| R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.0992 | % | tt vdd=1.98 | 1.521 | 2.0992 | met (stretch) |
 | R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.38203 | 0.56851 | met (stretch) |
 | R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9426 | MOhm | ff_cold | 4.9426 | 5.4435 | met (stretch) |
 | R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6151 | MOhm | ss_hot | 4.9963 | 5.6151 | met (stretch) |
-| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.0316 | 0.033 | met (stretch) |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 93.026 | ns | ff_cold | 93.026 | 163.61 | missed (stretch) |
+| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.169 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | 0.1665 | 0.169 | met (stretch) |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 92.529 | ns | ff_cold | 92.529 | 159.43 | missed (stretch) |
 | R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 72.751 | ns | ff_cold | 72.751 | 110.42 | missed (stretch) |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 87.88 | mV/fC | ss_cold | 87.88 | 115 | met (stretch) |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.797 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.042 | 2.797 | missed (stretch) |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 245.01 | e rms | ss_hot leak=0 | 191.95 | 245.01 | missed (stretch) |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 86.57 | mV/fC | ss_cold | 86.57 | 113.1 | met (stretch) |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 1.756 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | 0.436 | 1.756 | met (stretch) |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 243.72 | e rms | ss_hot leak=0 | 191.28 | 243.72 | missed (stretch) |
 | R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | 0 | met (stretch) |
 | Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 1 | 1 | met (stretch) |
-| Case 1 of the second review: HIT edges after 1 and 30 fC on the extracted channel, nothing added (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | 1 | met |
-| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 9.3117 | % | ss_hot | 9.0003 | 9.3117 | met |
-| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.3061 | ns | ss_hot | 2.0549 | 2.3061 | met |
-| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4576 | V/us | ff_cold | 1.7647 | 2.4576 | met |
+| HIT's rising edges in the 4 us after 1, 10 and 30 fC with 0 and 20 nA, extracted, every corner (1 = one hit) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | 1 | met |
+| HIT's rising edges after 30 fC with 20 nA, every one of 30 mismatch samples at tt (1 = one hit) | at least 1, at most 1 | 1 |  | tt leak=2e-08 q=3e-14 sample 1 | 1 | 1 | met |
+| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 7.8553 | % | ss_hot | 6.8997 | 7.8553 | met |
+| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.4484 | ns | ss_hot | 2.0273 | 2.4484 | met |
+| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 1.6856 | V/us | ss_hot | 1.6856 | 2.262 | met |
 
 That run ended **SIGNOFF OPEN** (its last line: SIGNOFF OPEN lintrel (not signed off)),
-with only the two rows named below open, both listed in `signoff/pending`; only SIGNOFF PASS is
+with only the row named below open, listed in `signoff/pending`; only SIGNOFF PASS is
 signed off. Every row of the specification is met at every corner, the model's rows
 included, and every channel row simulates the channel's own flat extraction (Magic,
 capacitance only), which holds the wiring and coupling between the seven blocks. The
 stability, model and tdac benches use each block's own extraction, and the stability bench
-adds the channel's wiring on IN, OUT1, OUTSF and OUT2. The injection rows are met now that
-the injection circuit stands over Cf1 (IN's wiring fell from 28.6 to 15.4 fF, and ENC at
-ss_hot from 249.9 to 245.0 e). Two of the project's rows miss and stand in
-`signoff/pending` with their best figures and three recorded attempts: the charge-scan
-threshold's gap to the static trip (`thr_gap`, 670 to 1150 e in real charge against 300 e)
-and its untrimmed spread (`thr_dyn_sigma`, 264.6 e against 250 e). After the trim search
-the spread is 30.8 e (`trim_sigma`, 40 e asked). This figure is noiseless, because the
-transistor bench has no noise in its transients. The five planted circuit faults are
-caught (5 of 5), among them the trim DAC's top bit on the wrong weight. Each drawn cell's
-own configuration (`signoff/lintrel_csa.toml`, `_sf`, `_gain`, `_replica`, `_disc`,
-`_tdac`, `_inj` and `_channel`) ends **SIGNOFF PASS**, with zero DRC errors in Magic and
-in the kit's KLayout deck, an LVS match, the extraction, and its own row at every corner,
-and the planted layout fault in `lintrel_disc` is caught by LVS and the one in
-`lintrel_tdac` by its row. The whole `.ci/run` took 68 minutes on this machine's 8 cores.
-The release bars were not tried in this run, and the two missed project rows would stop a
-release.
+adds the channel's wiring on IN, OUT1, OUTSF and OUT2. ENC at ss_hot is 243.7 e against
+250 e, with IN's wiring at 15.4 fF. One of the project's rows misses and stands in
+`signoff/pending` with its best figure and three recorded attempts: the charge-scan
+threshold's gap to the static trip (`thr_gap`, 730 to 1210 e in real charge against
+300 e). The untrimmed charge-scan spread is 245.0 e (`thr_dyn_sigma`, 250 e asked), and
+after the trim search 28.5 e (`trim_sigma`, 40 e asked). These figures are noiseless,
+because the transistor bench has no noise in its transients.
+
+One charge gives one hit at the sign-off corners: HIT rises once in the 4 us after 1, 10
+and 30 fC with 0 and 20 nA of leakage at every corner (`coupling_extracted`), and after
+30 fC with 20 nA in each of 30 mismatch samples at tt (`one_hit_mc`). Outside them, with
+VREF at 1.3 V and 20 nA of leakage, a large charge fires HIT a second time at two
+crossings: after 10, 20 and 30 fC at ff, 1.62 V and 70 C, and after 10 and 30 fC at ss,
+1.62 V and 70 C with low R and C (`make hits`, extracted channel, 310 of 315 runs with
+one hit; `doc/crossings.md`, and `signoff/pending` as `crossing_second_hit`).
+
+The five planted circuit faults are caught (5 of 5), among them the trim DAC's top bit on
+the wrong weight. Each drawn cell's own configuration (`signoff/lintrel_csa.toml`, `_sf`,
+`_gain`, `_replica`, `_disc`, `_tdac`, `_inj` and `_channel`) ends **SIGNOFF PASS**, with
+zero DRC errors in Magic and in the kit's KLayout deck, an LVS match, the extraction, and
+its own row at every corner, and the planted layout fault in `lintrel_disc` is caught by
+LVS and the one in `lintrel_tdac` by its row. The whole `.ci/run` took 89 minutes on this
+machine's 8 cores, 76 of them in the spec check (`signoff/pending`, `ci_time`). The release bars were not
+tried in this run, and the missed project row would stop a release.
 
 What is still open, and why, is `signoff/pending` (`make test` prints it). The review
 findings and the runs that cover them are in `doc/design_review.rst`, and every failure
@@ -176,16 +185,16 @@ and each voltage pin through 10 kOhm with 1 pF. The blocks' own ports:
 
 | Block | Ports | Area |
 |---|---|---|
-| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | 11,065 um^2 |
+| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | 11,367 um^2 |
 | `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | 653 um^2 |
 | `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | 2,754 um^2 |
 | `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | 1,016 um^2 |
 | `lintrel_disc` | OUT2 VTH HIT IBDISC TRA TRB MASK EN VDD VSS | 3,808 um^2 |
 | `lintrel_tdac` | TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITRIM TRA TRB EN VDD VSS | 3,066 um^2 |
 | `lintrel_inj` | IN CAL CALREST INJEN EN VDD VSS | 685 um^2 |
-| `lintrel_channel` | IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC ITRIM CAL CALREST INJEN MASK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDD VSS | 44,878 um^2 |
+| `lintrel_channel` | IN HIT VREF VTH VKRUM IBCSA IFF IBSF IBGAIN IREP IBDISC ITRIM CAL CALREST INJEN MASK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 EN VDD VSS | 45,406 um^2 |
 
-The areas are signoff's `area_um2` figures (`signoff run signoff/lintrel_channel.toml`).
+The areas are signoff's `area_um2` figures (`signoff run signoff/lintrel_channel.toml`, in the same `.ci/run`).
 
 ## Layout
 

@@ -107,87 +107,88 @@ These are the rows of the specification:
 
 | Row | Limit | Worst | Unit | Where | Typical | Met | Source |
 |---|---|---|---|---|---|---|---|
-| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 41.028 | ns | ss_hot leak=0 q=4e-15 | 37.95 | yes | extraction |
-| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 91.115 | mV/fC | ss_hot leak=0 q=2e-15 | 104.7 | yes | extraction |
-| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 212.55 | e | tt, sigma of 100 samples | 212.5 | yes | extraction |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.265 | mV | ss_hot leak=2e-08 q=3e-14 | 0.15 | yes | extraction |
-| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 | 0.001 | yes | extraction |
-| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.001 | mV | tt leak=2e-08 q=3e-14 sample 4 | 0.0001 (mean) | yes | extraction |
+| Rise to 90% of peak at 4 fC, extracted, every corner | at most 60 | 40.614 | ns | ss_hot leak=0 q=4e-15 | 37.57 | yes | extraction |
+| Charge gain at 2 fC, extracted, every corner | at least 80, at most 160 | 89.669 | mV/fC | ss_hot leak=0 q=2e-15 | 102.6 | yes | extraction |
+| Threshold sigma before trim at a 2000-electron threshold, mismatch at typical | at most 250 | 208.72 | e | tt, sigma of 100 samples | 208.7 | yes | extraction |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA leakage, extracted, every corner | at most 2 | 0.821 | mV | ss_hot leak=2e-08 q=3e-14 | 0.405 | yes | extraction |
+| No oscillation after 30 fC with 20 nA leakage, extracted, every corner | at most 0.5 | 0.001 | mV | ss_cold leak=2e-08 q=3e-14 | 0 | yes | extraction |
+| No oscillation after 30 fC with 20 nA leakage in every mismatch sample | at most 0.5 | 0.002 | mV | tt leak=2e-08 q=3e-14 sample 14 | 0.0005667 (mean) | yes | extraction |
 | Baseline shift for leakage from 0 to 20 nA, every corner | at most 10 | 0 | mV | tt | 0 | yes | extraction |
-| ENC at 150 fF with no leakage, worst corner | at most 250 | 245.01 | e rms | ss_hot leak=0 | 218.4 | yes | extraction |
-| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 218.41 | e rms | tt leak=0 | 218.4 | no (stretch) | extraction |
-| Channel power at typical | at most 55 | 53.263 | uW | tt | 53.26 | yes | extraction |
-| Model peak at 4 fC against the extracted transistors | at most 10 | 4.2701 | % | tt | 4.27 | yes | model against extraction |
+| ENC at 150 fF with no leakage, worst corner | at most 250 | 243.72 | e rms | ss_hot leak=0 | 217.7 | yes | extraction |
+| ENC at 150 fF with no leakage, typical (stretch) | at most 150 | 217.75 | e rms | tt leak=0 | 217.7 | no (stretch) | extraction |
+| Channel power at typical | at most 55 | 53.307 | uW | tt | 53.31 | yes | extraction |
+| Model peak at 4 fC against the extracted transistors | at most 10 | 3.2756 | % | ss_hot | 1.941 | yes | model against extraction |
 | 1, 2, 4 and 30 fC each fire HIT, at typical (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | yes | extraction |
 | 1 and 30 fC each fire HIT with 0 and 20 nA of leakage, every corner (1 = fired) | at least 1 | 1 |  | tt leak=0 q=1e-15 | 1 | yes | extraction |
 | No charge, no hit, with 0 and 20 nA of leakage, every corner (0 = quiet) | at most 0 | 0 |  | tt leak=0 q=0 | 0 | yes | extraction |
-| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 58.751 | deg | ss_hot leak=2e-08 | 60.44 to 60.59 | yes | extraction |
-| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.881 | deg | ff_cold | 58.4 | yes | extraction |
-| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 91.356 | mV/fC | ss_hot leak=0 | 104.9 to 107.6 | yes | extraction |
-| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 91.355 | mV/fC | ss_hot leak=0 | 104.9 to 107.6 | yes | extraction |
-| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 102.42 | mV/fC | tt leak=2e-08 sample 19 | 107.4 (mean) | yes | extraction |
+| Preamplifier loop (Cf1 and Krummenacher) phase margin, 0 and 20 nA, every corner | at least 45 | 59.538 | deg | ss_hot leak=2e-08 | 61.24 to 61.41 | yes | extraction |
+| Gain-stage loop (Cf2 and Mfb2) phase margin, every corner | at least 45 | 57.88 | deg | ff_cold | 58.4 | yes | extraction |
+| Gain of a 2 fC hit 10 us after power-up from 0 V, 0 and 20 nA, every corner | at least 80, at most 160 | 89.924 | mV/fC | ss_hot leak=0 | 102.9 to 106.1 | yes | extraction |
+| Gain of a 2 fC hit 10 us after EN rises, 0 and 20 nA, every corner | at least 80, at most 160 | 89.925 | mV/fC | ss_hot leak=0 | 102.9 to 106.1 | yes | extraction |
+| Gain of a 2 fC hit 10 us after power-up from 0 V with 20 nA, in every mismatch sample | at least 80, at most 160 | 99.844 | mV/fC | tt leak=2e-08 sample 28 | 106.2 (mean) | yes | extraction |
 
 These rows are the project's own (design-review findings, start-up, kickback and budgets):
 
 | Row | Limit | Worst | Unit | Where | Typical | Met | Source |
 |---|---|---|---|---|---|---|---|
-| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 1988.7 | e | tt | 1989 | yes | extraction |
-| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.905 | ns | ss_hot leak=0 q=8e-15 | 33.18 to 53.03 | yes | extraction |
-| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.212 | ns | tt leak=0 q=4e-15 | 0.106 to 0.212 | yes | extraction |
-| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.0895 | % | ff_cold leak=0 q=1e-15 | 0.1561 to 0.9405 | yes | extraction |
-| Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.647 | nA | tt sample 74 | -27.49 (mean) | yes | extraction |
-| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 7.146 | us | ss_cold leak=0 | 5.201 to 6.303 | yes (stretch) | extraction |
-| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 6.6646 | us | ss_cold leak=2e-08 | 5.136 to 5.881 | yes (stretch) | extraction |
-| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 3 |  | tt leak=0 | 3 | yes (stretch) | extraction |
-| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | tt leak=2e-08 | 2 to 3 | yes (stretch) | extraction |
-| Loop crossover frequencies (printed): preamplifier | at least 1 | 33.858 | MHz | ss_hot leak=0 | 35.82 to 36.13 | yes (stretch) | extraction |
-| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2559 | MHz | ss_hot | 10.26 | yes (stretch) | extraction |
-| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.15 | mV | tt leak=2e-08 q=3e-14 | 0.15 | yes | extraction |
-| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 93.057 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 107.4 | yes | extraction |
-| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1150 | e | ss_cold | 670 | no | extraction |
-| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 264.6 | e | tt, sigma of 30 samples | 264.6 | no | extraction |
-| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 30.775 | e | tt, sigma of 30 samples | 30.78 | yes | extraction |
+| Nominal threshold with no mismatch, at tt (2000 e set by vthr) | at least 1900, at most 2100 | 2029.5 | e | tt | 2030 | yes | extraction |
+| Rise to 90% of peak at 1, 2, 4 and 8 fC, every corner | at most 60 | 55.285 | ns | ss_hot leak=0 q=8e-15 | 32.77 to 52.39 | yes | extraction |
+| Rise at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 5 | 0.201 | ns | tt leak=0 q=4e-15 | 0.063 to 0.201 | yes | extraction |
+| Gain at OUT2 firing against quiet, 1 and 4 fC, every corner | at most 3 | 1.1765 | % | ff_cold leak=0 q=1e-15 | 0.2008 to 1.01 | yes | extraction |
+| Net Krummenacher current into IN at OUT1 - VKRUM = -0.6 V, every one of 100 samples | at least -200, at most -5 | -14.231 | nA | tt sample 85 | -31.15 (mean) | yes | extraction |
+| OUT2 within 2 mV of its baseline after EN rises, 0 and 20 nA, every corner | at most 9 | 5.267 | us | ff_cold leak=0 | 4.105 to 4.597 | yes (stretch) | extraction |
+| OUT2 within 2 mV of its baseline after power-up, 0 and 20 nA, every corner | at most 9 | 5.8479 | us | ss_cold leak=2e-08 | 4.406 to 5.274 | yes (stretch) | extraction |
+| HIT's rising edges during the 9 us after power-up (printed; a channel may fire while it starts) | at most 20 | 2 |  | tt leak=0 | 2 | yes (stretch) | extraction |
+| HIT's rising edges during the 9 us after EN rises (printed) | at most 20 | 3 |  | ff_cold leak=0 | 2 | yes (stretch) | extraction |
+| Loop crossover frequencies (printed): preamplifier | at least 1 | 32.843 | MHz | ss_hot leak=0 | 34.67 to 35.05 | yes (stretch) | extraction |
+| Loop crossover frequencies (printed): gain stage | at least 1 | 9.2556 | MHz | ss_hot | 10.26 | yes (stretch) | extraction |
+| Baseline back within 2 mV 2 us after 30 fC with 20 nA, at tt (the planted faults' target) | at most 2 | 0.405 | mV | tt leak=2e-08 q=3e-14 | 0.405 | yes | extraction |
+| Charge gain at 2 fC with 20 nA of leakage, every corner (review R3, R6) | at least 80, at most 160 | 91.805 | mV/fC | ss_hot leak=2e-08 q=2e-15 | 105.9 | yes | extraction |
+| Charge-scan threshold less the static trip, every corner (review R14, R19) | at most 300 | 1210 | e | ss_cold | 730 | no | extraction |
+| Charge-scan threshold sigma before trim, 30 samples at tt | at most 250 | 244.96 | e | tt, sigma of 30 samples | 245 | yes | extraction |
+| Trimmed charge-scan threshold sigma, target 2000 e, 30 samples at tt | at most 40 | 28.479 | e | tt, sigma of 30 samples | 28.48 | yes | extraction |
 | Trim search ends inside the code range (1 = code 1 to 30), every one of 30 samples at tt | at least 1 | 1 |  | tt sample 1 | 1 (mean) | yes | extraction |
-| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.12474 | % | ff_cold | 0.1177 | yes | extraction |
+| OUT2 peak from a CAL step against the sensor's pulse of the same charge (measured Cinj), every corner | at most 3 | 0.1308 | % | ff_cold | 0.0938 | yes | extraction |
 | HIT edges over a whole CAL cycle at 5 fC, fall and slow return, every corner | at least 1, at most 1 | 1 |  | tt | 1 | yes | extraction |
 | HIT edges when INJEN rises and falls with CAL at rest, every corner | at most 0 | 0 |  | tt | 0 | yes | extraction |
-| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.431 | e | ss_cold | 25.04 | yes | extraction |
+| Charge at IN when INJEN rises and falls with CAL at rest, every corner | at most 50 | 29.902 | e | ss_cold | 25.22 | yes | extraction |
 | Cinj measured in the run at tt (3.5 to 5 fF; 3 % of 150 fF is 4.5 fF) | at least 3.5, at most 5 | 4.0742 | fF | tt | 4.074 | yes (stretch) | extraction |
 | HIT edges after 30 fC with MASK high, every corner | at most 0 | 0 |  | tt | 0 | yes | extraction |
-| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.366 | mV | ff_cold | 0.311 | yes | extraction |
+| OUT2's largest move from its baseline while MASK toggles, every corner | at most 0.5 | 0.365 | mV | ff_cold | 0.31 | yes | extraction |
 | Least step of the static threshold between adjacent trim codes, every corner | at least 0.01 | 0.90497 | mV | ss_cold | 1.216 | yes | extraction |
 | Least step of the static threshold between adjacent trim codes, every one of 30 samples at tt | at least 0.01 | 0.6184 | mV | tt sample 9 | 1.043 (mean) | yes | extraction |
 | Trim reach below code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 19.858 | mV | tt | 19.86 | yes | extraction |
 | Trim reach below code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 17.766 | mV | ss_cold | not run at tt | yes | extraction |
 | Trim reach above code 16 at tt, against 3.5 sigma of the untrimmed charge-scan threshold | at least 16.9 | 18.611 | mV | tt | 18.61 | yes | extraction |
 | Trim reach above code 16 at ss_cold, against 3.5 sigma of the untrimmed charge-scan threshold | at least 14.8 | 16.589 | mV | ss_cold | not run at tt | yes | extraction |
-| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.9729 | nA | ss_hot | 0.815 | yes (stretch) | extraction |
+| EN low, bias currents off: current from VDD (power-down) | at most 10 | 0.98075 | nA | ss_hot | 0.8222 | yes (stretch) | extraction |
 | EN low: HIT held low | at most 10 | 6.2135e-06 | mV | ss_hot | 4.159e-06 | yes (stretch) | extraction |
-| R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 137.55 | nS | ss_cold | 122.9 | no (stretch) | extraction |
-| R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 60.452 | nA | ss_cold | 61.49 | yes (stretch) | extraction |
+| R1: Krummenacher slope Gf at balance (budget 120 to 133 nS) | at least 120, at most 133 | 143.23 | nS | ss_cold | 127.9 | no (stretch) | extraction |
+| R1: Krummenacher plateau, current into IN at OUT1 - VKRUM = +0.6 V (budget >= 55 nA) | at least 55 | 59.228 | nA | ss_cold | 60.83 | yes (stretch) | extraction |
 | R1: current into IN rises with OUT1 (1 = negative feedback) | at least 1 | 1 |  | tt | 1 | yes (stretch) | extraction |
 | R2: least Vds - Vdsat over the saturated devices, 0 and 20 nA (budget >= 50 mV) | at least 50 | 77.47 | mV | ss_cold leak=0 | 119.2 | yes (stretch) | extraction |
-| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 535.06 | mV | ss_cold leak=2e-08 | 865.8 to 962 | yes (stretch) | extraction |
+| R3: VDD - OUTSF at rest, 0 and 20 nA | at least 50 | 532.46 | mV | ss_cold leak=2e-08 | 862.6 to 955.3 | yes (stretch) | extraction |
 | R3: follower slope over OUT1 + 0.3 V (budget >= 0.85) | at least 0.85 | 0.95527 |  | ff_cold | 0.9559 | yes (stretch) | extraction |
 | R3: VDD - OUTSF - source Vdsat at OUT1 + 0.3 V (budget >= 50 mV) | at least 50 | 276.11 | mV | ss_cold | 612.8 | yes (stretch) | extraction |
 | R4: Rfb2 at 1.62, 1.80 and 1.98 V with the bench's pin shunts (budget 4 to 6.5 MOhm) | at least 4, at most 6.5 | 5.2136 | MOhm | tt vdd=1.98 | 5.214 to 5.255 | yes (stretch) | extraction |
-| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.4058 | % | tt vdd=1.98 | 1.812 to 2.406 | yes (stretch) | extraction |
-| R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.1198 | % | tt vdd=1.98 | 1.535 to 2.12 | yes (stretch) | extraction |
+| R4: how far the bench's 100 MOhm pin shunts move Rfb2, 1.62 to 1.98 V | at most 5 | 2.406 | % | tt vdd=1.98 | 1.812 to 2.406 | yes (stretch) | extraction |
+| R4: how far the bench's pin shunts move the Krummenacher tail (its plateau), 1.62 to 1.98 V | at most 5 | 2.0992 | % | tt vdd=1.98 | 1.521 to 2.099 | yes (stretch) | extraction |
 | R5: least VFB2 over VREF 0.9 to 1.3 V (budget >= 0.3 V) | at least 0.3 | 0.38203 | V | ss_cold | 0.5685 | yes (stretch) | extraction |
 | R5: least Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at least 4 | 4.9426 | MOhm | ff_cold | 5.205 | yes (stretch) | extraction |
 | R5: largest Rfb2 over VREF 0.9 to 1.3 V (budget 4 to 6.5 MOhm) | at most 6.5 | 5.6151 | MOhm | ss_hot | 5.265 | yes (stretch) | extraction |
-| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.033 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | not run at tt | yes (stretch) | extraction |
-| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 93.026 | ns | ff_cold | 126.9 | no (stretch) | extraction |
+| R5: recovery at ff_cold with VREF 0.9 and 1.1 V, 30 fC and 20 nA | at most 2 | 0.169 | mV | ff_cold leak=2e-08 q=3e-14 vref=1.1 | not run at tt | yes (stretch) | extraction |
+| R7: preamplifier feedback time constant tf = Cf1/Gf (budget 150 to 170 ns) | at least 150, at most 170 | 92.529 | ns | ff_cold | 124.1 | no (stretch) | extraction |
 | R7: gain-stage time constant t2 = Rfb2 Cf2 (budget 80 to 135 ns) | at least 80, at most 135 | 72.751 | ns | ff_cold | 87.99 | no (stretch) | extraction |
-| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 87.88 | mV/fC | ss_cold | 101.7 | yes (stretch) | extraction |
-| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 2.797 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | not run at tt | no (stretch) | extraction |
-| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 245.01 | e rms | ss_hot leak=0 | 218.4 | no (stretch) | extraction |
+| R7: the charge gain that the .ac's shaping predicts (to set beside gain_2fc) | at least 80, at most 160 | 86.57 | mV/fC | ss_cold | 100.2 | yes (stretch) | extraction |
+| R8: recovery at ss_hot with IREP swept -50% and +50% | at most 2 | 1.756 | mV | ss_hot irep=2.5e-07 leak=2e-08 q=3e-14 | not run at tt | yes (stretch) | extraction |
+| R9: ENC with the largest device contributions printed (noise bench's post script), at every corner | at most 175 | 243.72 | e rms | ss_hot leak=0 | 217.7 | no (stretch) | extraction |
 | R10: oscillation figure with trap and with gear, their difference (budget <= 0.05 mV) | at most 0.05 | 0 | mV | tt leak=2e-08 q=3e-14 | 0 | yes (stretch) | extraction |
 | Case 1 of the second review: HIT edges after 0.5, 1 and 30 fC with 0.18 fF more from HIT to IN (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=1.8e-16 leak=0 q=5e-16 | 1 | yes (stretch) | extraction |
-| Case 1 of the second review: HIT edges after 1 and 30 fC on the extracted channel, nothing added (1 = clean) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | yes | extraction |
-| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 9.3117 | % | ss_hot | 9 | yes | model against extraction |
-| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.3061 | ns | ss_hot | 2.055 | yes | model against extraction |
-| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 2.4576 | V/us | ff_cold | 2.07 | yes | extraction |
+| HIT's rising edges in the 4 us after 1, 10 and 30 fC with 0 and 20 nA, extracted, every corner (1 = one hit) | at least 1, at most 1 | 1 |  | tt chit=0 leak=0 q=1e-15 | 1 | yes | extraction |
+| HIT's rising edges after 30 fC with 20 nA, every one of 30 mismatch samples at tt (1 = one hit) | at least 1, at most 1 | 1 |  | tt leak=2e-08 q=3e-14 sample 1 | 1 (mean) | yes | extraction |
+| Model against the extracted channel: worst time-over-threshold error over 1, 4, 10 and 30 fC | at most 10 | 7.8553 | % | ss_hot | 6.9 | yes | model against extraction |
+| Model against the extracted channel: worst time-walk error (HIT delay less that at 30 fC) over 1, 4, 10 and 30 fC | at most 5 | 2.4484 | ns | ss_hot | 2.027 | yes | model against extraction |
+| Preamplifier discharge slope after 30 fC, fitted from the extracted preamplifier (the model's Iff), every corner | at least 1.3, at most 2.9 | 1.6856 | V/us | ss_hot | 1.903 | yes | extraction |
 
 ## Curves
 
@@ -199,8 +200,8 @@ runs are not part of CI, and `make datasheet` repeats them.
 ![OUT2 against time](img/pulse_out2.png)
 
 OUT2 falls from its baseline and returns with the gain stage's time constant. At 4 fC
-the excursion is 411 mV and reaches 90 % of its peak 37.9 ns after the
-injection. At 30 fC OUT2 is held within 50 mV of VSS for 247 ns, then returns
+the excursion is 405 mV and reaches 90 % of its peak 37.6 ns after the
+injection. At 30 fC OUT2 is held within 50 mV of VSS for 242 ns, then returns
 and overshoots its baseline before it settles (see the recovery curve below).
 
 Run: `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2f,4f,8f,16f,30f --at leak=0 --out build/datasheet/pulse -j 2`, corner tt, `lintrel_channel` extracted.
@@ -209,7 +210,7 @@ Run: `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2
 
 ![Charge gain against charge](img/gain.png)
 
-The gain is 104.7 mV/fC at 2 fC and 102.7 mV/fC at 4 fC. At larger charges
+The gain is 102.6 mV/fC at 2 fC and 101.1 mV/fC at 4 fC. At larger charges
 the excursion is limited by OUT2's swing (1099 mV at 30 fC), so the gain falls.
 
 Run: the same pulse sweep, `signoff sim signoff/lintrel.toml pulse --corner tt --samples 0 --at q=1f,2f,4f,8f,16f,30f --at leak=0 --out build/datasheet/pulse -j 2`, corner tt, `lintrel_channel` extracted.
@@ -220,8 +221,8 @@ Run: the same pulse sweep, `signoff sim signoff/lintrel.toml pulse --corner tt -
 
 The model gives the time over threshold and the time walk from 1 to 30 fC, and the points
 are the transistor channel at 1, 4, 10 and 30 fC. Walk is HIT's delay from the injection
-less that at 30 fC. At 1 fC the model gives 14.4 ns of walk and the
-transistors 13.1 ns.
+less that at 30 fC. At 1 fC the model gives 14.6 ns of walk and the
+transistors 13.3 ns.
 
 Run: `signoff sim signoff/lintrel.toml model --corner tt --samples 0 --out build/datasheet/model -j 2`, corner tt, model against `lintrel_csa`, `lintrel_sf`, `lintrel_gain`, `lintrel_replica`, `lintrel_disc`, `lintrel_tdac`, `lintrel_inj`, `lintrel_channel` extracted.
 
@@ -230,9 +231,16 @@ Run: `signoff sim signoff/lintrel.toml model --corner tt --samples 0 --out build
 ![Recovery after 30 fC with 20 nA of leakage](img/recovery.png)
 
 A 2 fC calibration charge at 0.3 us is followed by 30 fC at 2 us, with 20 nA of
-leakage. HIT stays high for 675 ns. From 2 us after HIT rises to the end
-of the record, OUT2 stays within 0.15 mV of its baseline, and over the
-last 2 us it moves 0.001 mV peak to peak.
+leakage. HIT stays high for 733 ns. From 2 us after HIT rises to the end
+of the record, OUT2 stays within 0.405 mV of its baseline, and over the
+last 2 us it moves 0 mV peak to peak.
+
+One charge gives one hit: after 1, 10 and 30 fC with 0 and 20 nA of leakage at every
+sign-off corner, and after 30 fC with 20 nA in 30 mismatch samples at tt (rows
+coupling_extracted and one_hit_mc). With VREF at 1.3 V and 20 nA of leakage, a large
+charge can fire HIT a second time about 1.4 us after it at two crossings outside the
+sign-off corners: 10, 20 and 30 fC at ff, 1.62 V and 70 C, and 10 and 30 fC at ss, 1.62 V
+and 70 C with low R and C (`make hits`, extracted channel, 310 of 315 runs with one hit).
 
 Run: `signoff sim signoff/lintrel.toml recovery --corner tt --samples 0 --at q=30f --at leak=20n --out build/datasheet/recovery -j 2`, corner tt, `lintrel_channel` extracted.
 
@@ -241,7 +249,7 @@ Run: `signoff sim signoff/lintrel.toml recovery --corner tt --samples 0 --at q=3
 ![Output noise density at OUT2](img/noise.png)
 
 The output noise density at OUT2 with no leakage, from ngspice's `.noise` with the
-current source at IN. Its integral from 1 kHz to 10 GHz is 3665 uV rms,
+current source at IN. Its integral from 1 kHz to 10 GHz is 3580 uV rms,
 which is 218 electrons rms at the charge gain found in the same run.
 
 Run: `signoff sim signoff/lintrel.toml noise --corner tt --samples 0 --out build/datasheet/noise -j 2`, corner tt, `lintrel_channel` extracted.
@@ -268,7 +276,7 @@ Run: `signoff sim signoff/lintrel.toml tdac --samples 0 --out build/datasheet/td
 
 | Block | Ports | What it does |
 |---|---|---|
-| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | Folded cascode with an NMOS input and Cf1 = 22 fF. The Krummenacher pair (PMOS lvt, source-degenerated) acts as a resistor for small signals, discharges Cf1 at the constant current set by IFF for large ones, and supplies the sensor's leakage. It makes its own cascode biases from IBCSA. |
+| `lintrel_csa` | IN OUT1 VKRUM IBCSA IFF EN VDD VSS | Folded cascode with an NMOS input and Cf1 = 22 fF. The Krummenacher pair (PMOS lvt, source-degenerated) acts as a resistor for small signals, discharges Cf1 at the constant current set by IFF for large ones, and supplies the sensor's leakage. While a large charge holds the pair's OUT1 side off, a keep-alive holds the pair's current mirror at about 9 nA and puts the same current into the pair's tail, so that the mirror follows OUT1 back to its baseline. It makes its own cascode biases from IBCSA. |
 | `lintrel_sf` | OUT1 OUTSF IBSF EN VDD VSS | PMOS lvt source follower in its own n-well, biased at ten times IBSF, which drives the coupling capacitor. |
 | `lintrel_gain` | OUTSF OUT2 VREF VFB2 IBGAIN EN VDD VSS | Cc = 60 fF into an OTA with + at VREF, Cf2 = 20 fF and the PMOS lvt feedback transistor Mfb2 from OUT2 back to its input. The gain Cc/Cf2 = 3 comes from identical MIM units, and OUT2 rests at VREF. |
 | `lintrel_replica` | VREF VFB2 IREP EN VDD VSS | A replica of Mfb2 with its source and well on VREF carries a known fraction of IREP, so VFB2 follows VREF and sets Mfb2's resistance with no fixed step below VREF. |

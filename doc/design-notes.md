@@ -533,9 +533,9 @@ extraction, or from scratch copies of its decks that save OUT1, km_d and OUT2 (n
     copy xm_ka_copy is a current comparator; while the mirror carries more than
     xm_ka_ref's 26 nA it holds ka_sense 16 mV above VSS, in triode by design, and the
     bench's post script counted it as a saturated device. Fix: it is named among the
-    devices that sit in triode by design. On that run's operating points the least margin
-    is then 77.5 mV (discriminator, ss_cold), and 112.8 mV in the preamplifier (xm_kv2,
-    ff_cold).
+    devices that sit in triode by design. The least margin is then 77.5 mV
+    (discriminator, ss_cold), and 112.8 mV in the preamplifier (xm_kv2, ff_cold), in the
+    clean-clone .ci/run of commit 2f25478.
 
 ## Runs recorded here
 
