@@ -579,9 +579,9 @@ def results(folder, config):
 
 PINS = [
     ("IN", "in/out", "sensor node", "150 fF sensor with a charge `q` and a leakage `leak` (0 to 20 nA)"),
-    ("HIT", "out", "rail to rail", "high while OUT2 is below VTH; 10 fF load"),
+    ("HIT", "out", "rail to rail", "high while OUT2 is below the discriminator's trip, which VTH sets; 10 fF load"),
     ("VREF", "in", "voltage", "{vref} V through 10 kOhm; 0.9 to 1.3 V allowed"),
-    ("VTH", "in", "voltage", "VREF - {vthr_mv} mV, 2000 electrons at the typical gain"),
+    ("VTH", "in", "voltage", "VREF - {vthr_mv} mV, a static trip of 2000 electrons at tt; the discriminator's offset moves it with process and temperature"),
     ("VKRUM", "in", "voltage", "{vkrum} V through 10 kOhm; gates only"),
     ("IBCSA", "in", "current", "{ibcsa_ua} uA into the pin"),
     ("IFF", "in", "current", "{iff_ua} uA into the pin, divided 10:1 to the Krummenacher tail"),

@@ -161,9 +161,9 @@ levels that the benches give them (`benches/sensor.inc`):
 | Pin | Direction | Level or bias |
 |---|---|---|
 | IN | in/out | sensor node; electrons draw current out of it; rests near 0.6 V |
-| HIT | out | rail to rail, high while OUT2 is below VTH; 10 fF load |
+| HIT | out | rail to rail, high while OUT2 is below the discriminator's trip, which VTH sets; 10 fF load |
 | VREF | in | 1.10 V through 10 kOhm (0.9 to 1.3 V); the gain stage's reference |
-| VTH | in | VREF - 39.8 mV through 10 kOhm: a static trip of 2000 electrons at the extracted typical gain with the trim at code 16 |
+| VTH | in | VREF - 39.8 mV through 10 kOhm: a static trip of 2000 electrons at tt (extracted, trim code 16); the discriminator's offset moves it with process and temperature |
 | VKRUM | in | 0.35 V through 10 kOhm; gates only |
 | IBCSA | in | 1.0 uA into the pin |
 | IFF | in | 0.6 uA into the pin, divided 10:1 to the 60 nA Krummenacher tail |

@@ -17,8 +17,9 @@ VTH. There is no logic and no clock.
 
 The charge arrives as a current drawn out of IN. OUT1 rises by Q/Cf1, OUTSF follows it,
 and OUT2 falls from its baseline (VREF plus the gain stage's offset). HIT is high while
-OUT2 is below VTH, so its width is the time over threshold. Every signal figure in this
-datasheet is taken at OUT2, the discriminator input.
+OUT2 is below the discriminator's trip, which VTH sets, so its width is the time over
+threshold. Every signal figure in this datasheet is taken at OUT2, the discriminator
+input.
 
 ## Pins
 
@@ -31,7 +32,10 @@ every corner, so the chip's bias generator must hold them over process and tempe
 Each voltage pin is fed through 10 kOhm with 1 pF on the pin. Each current pin is fed
 from VDD by a current source with 100 MOhm and 1 pF beside it. The pin currents are
 divided on chip to the nA branches, because a source's own output resistance would swamp
-a nA pin. VTH sets the threshold as the step VREF - VTH.
+a nA pin. VTH sets the threshold as the step VREF - VTH plus the discriminator's own
+offset. The 2000-electron setting holds at tt. The offset grows on fast transistors at
+70 C, most with VREF at 1.3 V and VDD at 1.62 V, where the same step gives a much lower
+threshold, so set VTH at the operating conditions from a charge scan.
 
 CAL, CALREST and INJEN inject a test charge: with INJEN high, a fall of CAL by dV puts
 Cinj dV of electrons into IN, and CAL must return slowly (at most 0.5 nA through Cinj) so

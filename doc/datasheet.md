@@ -24,8 +24,9 @@ VTH. There is no logic and no clock.
 
 The charge arrives as a current drawn out of IN. OUT1 rises by Q/Cf1, OUTSF follows it,
 and OUT2 falls from its baseline (VREF plus the gain stage's offset). HIT is high while
-OUT2 is below VTH, so its width is the time over threshold. Every signal figure in this
-datasheet is taken at OUT2, the discriminator input.
+OUT2 is below the discriminator's trip, which VTH sets, so its width is the time over
+threshold. Every signal figure in this datasheet is taken at OUT2, the discriminator
+input.
 
 ## Pins
 
@@ -36,9 +37,9 @@ every corner, so the chip's bias generator must hold them over process and tempe
 | Pin | Direction | Kind | Bench setting |
 |---|---|---|---|
 | IN | in/out | sensor node | 150 fF sensor with a charge `q` and a leakage `leak` (0 to 20 nA) |
-| HIT | out | rail to rail | high while OUT2 is below VTH; 10 fF load |
+| HIT | out | rail to rail | high while OUT2 is below the discriminator's trip, which VTH sets; 10 fF load |
 | VREF | in | voltage | 1.10 V through 10 kOhm; 0.9 to 1.3 V allowed |
-| VTH | in | voltage | VREF - 39.8 mV, 2000 electrons at the typical gain |
+| VTH | in | voltage | VREF - 39.8 mV, a static trip of 2000 electrons at tt; the discriminator's offset moves it with process and temperature |
 | VKRUM | in | voltage | 0.35 V through 10 kOhm; gates only |
 | IBCSA | in | current | 1.00 uA into the pin |
 | IFF | in | current | 0.60 uA into the pin, divided 10:1 to the Krummenacher tail |
@@ -63,7 +64,10 @@ every corner, so the chip's bias generator must hold them over process and tempe
 Each voltage pin is fed through 10 kOhm with 1 pF on the pin. Each current pin is fed
 from VDD by a current source with 100 MOhm and 1 pF beside it. The pin currents are
 divided on chip to the nA branches, because a source's own output resistance would swamp
-a nA pin. VTH sets the threshold as the step VREF - VTH.
+a nA pin. VTH sets the threshold as the step VREF - VTH plus the discriminator's own
+offset. The 2000-electron setting holds at tt. The offset grows on fast transistors at
+70 C, most with VREF at 1.3 V and VDD at 1.62 V, where the same step gives a much lower
+threshold, so set VTH at the operating conditions from a charge scan.
 
 CAL, CALREST and INJEN inject a test charge: with INJEN high, a fall of CAL by dV puts
 Cinj dV of electrons into IN, and CAL must return slowly (at most 0.5 nA through Cinj) so
