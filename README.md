@@ -124,7 +124,7 @@ included, and every channel row simulates the channel's own flat extraction (Mag
 capacitance only), which holds the wiring and coupling between the seven blocks. The
 stability, model and tdac benches use each block's own extraction, and the stability bench
 adds the channel's wiring on IN, OUT1, OUTSF and OUT2. ENC at ss_hot is 243.7 e against
-250 e, with IN's wiring at 15.4 fF. One of the project's rows misses and stands in
+250 e, with 15.6 fF of wiring on IN in the channel's extraction. One of the project's rows misses and stands in
 `signoff/pending` with its best figure and three recorded attempts: the charge-scan
 threshold's gap to the static trip (`thr_gap`, 730 to 1210 e in real charge against
 300 e). The untrimmed charge-scan spread is 245.0 e (`thr_dyn_sigma`, 250 e asked), and
